@@ -1,0 +1,42 @@
+# currentpreamp
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/preamp.toml
+JOBS ?= $(shell nproc)
+
+.PHONY: all test unit signoff channel overload stimulus pad-cap plots clean
+
+all: test
+
+# the README's test command: the project's own tests, then the whole sign-off
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# the channel doing its job at the typical corner
+channel:
+	$(SIGNOFF) sim $(CONFIG) chan --corner tt
+
+overload:
+	$(SIGNOFF) sim $(CONFIG) chan_ovl --corner tt
+
+# regenerate the committed PRBS7 stimuli
+stimulus:
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_func.inc --high 20u --start 2u
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_overload.inc --high 2m --start 1.5u --repeats 12
+
+# capacitance of the kit's analog pad from Magic
+pad-cap:
+	bash scripts/pad_cap.sh
+
+# figures for the README from sign-off runs at tt
+plots:
+	$(SIGNOFF) sim $(CONFIG) ac agc chan --corner tt
+	$(PYTHON) scripts/plots.py build/signoff/preamp.sim.ac+agc+chan/spec doc
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,31 @@
+* Whole channel from supply ramp, PRBS7 at 20 uA pp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include lib/cells.sp
+.include lib/frontend.sp
+.param vdd=1.8
+
+* the channel's supply ramps up in 1 us
+vsupply vdd_source 0 pwl(0 0 1u {vdd})
+rsupply vdd_source vdd 0.2
+vlimit vddl 0 {vdd}
+vcathode k 0 {vdd}
+xpd photo pd_anode k photodiode
+xpadin in pd_anode vdd 0 pad_analog
+xdut in out tout itest test_en vdd 0 preamp
+xpadit itest itest_pad vdd 0 pad_analog
+xpadto tout tout_pad vdd 0 pad_analog
+xload out vddl 0 li_load
+vtest test_drive 0 0
+rtest test_drive test_en 1k
+
+* 4 x 127 bits from 2 us
+.include ../tests/cases/prbs7_func.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p 2.82u 0 80p
+wrdata eye.txt v(out)
+meas tran out_mean avg v(out) from=2.2u to=2.8u
+.endc
+.end

@@ -1,0 +1,51 @@
+* TIA loop phase margin over the AGC range
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include lib/cells.sp
+.include lib/frontend.sp
+.param vdd=1.8
+
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 0.2
+vlimit vddl 0 {vdd}
+vcathode k 0 {vdd}
+xpd photo pd_anode k photodiode
+xpadin in pd_anode vdd 0 pad_analog
+xpadit itest itest_pad vdd 0 pad_analog
+xpadto tout tout_pad vdd 0 pad_analog
+xload out vddl 0 li_load
+vinj inj_drive 0 0
+rinj inj_drive inj_en 1k
+vhold hold_drive 0 0
+rhold hold_drive agc_hold 1k
+
+* the analog top's blocks, with Tian's probe between IN and the input device's gate, which
+* opens the feedback resistor and both shunts together
+vprobe in gate dc 0 ac 1
+iprobe 0 in dc 0 ac 0
+xdut in gate out tout itest inj_en agc_hold vdd 0 channel
+
+* AGC states from DC photocurrent, with the AGC loop closed
+iph k photo dc 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+compose currents values 0 20u 100u 300u 1m 2m
+let state = 0
+while state < 6
+  let idc = currents[state]
+  alter iph dc = $&idc
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 40 1meg 20g
+  wrdata tian_v$&state.txt v(in) i(vprobe)
+  let vctl_state = v(xdut.vctl)[0]
+  print vctl_state
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 40 1meg 20g
+  wrdata tian_i$&state.txt v(in) i(vprobe) v(out)
+  let state = state + 1
+end
+.endc
+.end

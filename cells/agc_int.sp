@@ -1,0 +1,44 @@
+* AGC integrator
+.subckt agc_int DET REF AGC_HOLD VCTL VDD VSS IBIAS
+
+* bias: 20 uA in, two 20 uA tails
+xmin IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 nbias IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnd nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt1 src1 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt2 src2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* degenerated pair: 15 kOhm between the sources brings gm down to 0.1 mS, so the loop
+* settles in about 0.3 us, while the full 20 uA still slews the integrator
+xmi1 left REF src1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi2 right DET src2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdeg src1 src2 VSS sky130_fd_pr__res_high_po w=0.69 l=30
+
+* loads and output mirrors, 1:1
+xml1 left left VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xml2 right right VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmo1 VCTL left VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmo2 mirror right VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn2 VCTL mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* integrating capacitor, 8 pF
+xcint VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+
+* hold: clamp VCTL to VSS
+xmh VCTL AGC_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends

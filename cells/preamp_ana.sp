@@ -1,0 +1,4 @@
+* Preamplifier analog top
+.subckt preamp_ana IN OUT TOUT ITEST INJ_EN AGC_HOLD VDD VSS
+xchannel IN IN OUT TOUT ITEST INJ_EN AGC_HOLD VDD VSS channel
+.ends

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reviewers who had only the requirements and
+the plan, and a second set of cases was found later by reading the plan. The table keeps each
+failing case, its severity, the fix in the design and the bench, row or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A 2 mA pp overload from idle drives TIA_OUT to its floor. A detector that compares the
+       negative peak with TIA_OUT's own mean then reads almost nothing, and the AGC locks out.
+     - ``agc_det`` compares the negative peak with a replica of the idle TIA_OUT level (an input
+       device at 1/60 of the width and current, gate tied to drain), so a saturated TIA reads as
+       a full-size peak.
+     - ``agc`` at every corner; ``scripts/settle.py`` gives no figure unless VCTL passes the
+       shunt onset and the final OUT swing is within 25% of its target.
+   * - R2
+     - high
+     - With its body on VSS the feedback shunt has almost no overdrive at ss, -40 C, so the AGC
+       cannot reach its range and the triode shunt distorts.
+     - The shunts are ``nfet_01v8_lvt`` with their body on TIA_OUT, in a p-well in deep n-well.
+       The feedback shunt is narrow (12 um), so the AGC settles at a high VCTL where the
+       overdrive is large against the swing across it. VCTL reaches VDD less a PMOS Vds.
+     - ``agc`` (row agc_thd) at every corner; ``loop`` at full AGC.
+   * - R3
+     - high
+     - A slow detector decay with a fast loop overshoots; a slow loop misses 2 us.
+     - The peak detector droops at 2 mV/ns (1 uA on 0.5 pF), which clears a 100 mV excursion in
+       about 50 ns. The integrator is a degenerated pair (0.1 mS) on 8 pF, which slews at
+       2.5 V/us and settles with no overshoot.
+     - ``agc`` (rows agc_settle, agc_overshoot) at every corner; ``chan_ovl``.
+   * - R4
+     - high
+     - A Tian probe in series with R_F leaves the loop closed through the shunts, and forcing VCTL
+       misses the overload operating point.
+     - The input device's gate is a port of ``tia_core`` (GATE); the cell ``channel`` brings it
+       out, and ``preamp_ana`` joins it to IN. The probe goes between IN and GATE. AGC states
+       come from DC photocurrent with the AGC loop closed.
+     - ``loop`` (row pm), six states from 0 to 2 mA.
+   * - R5
+     - high
+     - Short mirror units give 6 to 9% of ratio error at 3 sigma, and a standard-threshold cascode
+       pushes ITEST below VSS into the pad's diode.
+     - ``inj``: ``pfet_01v8_lvt`` units with L = 4 um, each its own instance, and a wide-swing
+       cascode on its own bias. The bench models the ITEST pad and a compliance-limited tester.
+     - ``testmode`` (rows test_read, test_agc_idle), 30 mismatch samples at every corner.
+   * - R6
+     - high
+     - A ``pfet_01v8`` follower would put OUT above VDD.
+     - ``buf`` is a ``pfet_01v8_lvt`` follower in its own n-well.
+     - ``ac`` (row zt) at ss, -40 C and ff, -40 C.
+   * - R7
+     - medium
+     - Running the testmode samples through the sequencer would take 25 to 50 minutes of CI.
+     - ``testmode`` drives ``preamp_ana`` directly through 1 kOhm drivers with 1 ns edges,
+       3 us of transient.
+     - CI wall time, printed by ``.ci/run``.
+   * - R8
+     - medium
+     - On a 100 us ramp the supply still rises after 1.71 V, so a supply-sensitive bias misses a
+       settling limit counted from 1.71 V.
+     - Time counts from the end of each ramp. The bias is cascoded (line sensitivity 4 to 5 %/V).
+     - ``startup`` at every corner.
+   * - R9
+     - low
+     - ngspice's fourier on a 10 MHz fundamental over ten periods is meaningless.
+     - ``scripts/thd.py`` resamples whole periods of 100 MHz at the end of the record and takes
+       an FFT, with tests of its own.
+     - ``agc`` (row agc_thd); ``tests/test_thd.py``.
+   * - S1
+     - high
+     - With TCK stopped and RST_N tied high, the sequencer's flops can power up with AGC_HOLD or
+       INJ_EN high, and nothing clears them.
+     - The sequencer is not built yet. Its description carries the rule: every flop resets
+       asynchronously while RST_N or TEST_EN is low, and a logic case runs with no clock and
+       RST_N high. Until then ``preamp`` derives INJ_EN and AGC_HOLD from TEST_EN through
+       inverters alone, so they follow TEST_EN with no state.
+     - Pending (sequencer); ``power``, ``chan`` run ``preamp`` with TEST_EN low.
+   * - S2
+     - high
+     - A bias that never starts on the slow ramp reads as settled at once, and the 1 us ramp
+       hides it.
+     - ``startup`` also finds the running current from an operating point forced into the
+       conducting state, and prints settle_us only if the final current after each ramp is within
+       10% of it.
+     - ``startup`` at every corner; the guard was shown to trip with the start-up device removed.
+   * - S3
+     - medium
+     - A 45 degree margin allows 2.3 dB of peaking, and a drooping response raises the margin, so
+       the pm row alone does not hold the response flat over the AGC range.
+     - At each AGC state ``loop`` also takes the closed-loop transimpedance, and
+       ``scripts/phase_margin.py`` gives no pm_deg if it peaks more than 0.7 dB above its 10 MHz
+       value or its bandwidth is under 300 MHz.
+     - ``loop`` (row pm); ``tests/test_phase_margin.py``.
+   * - S4
+     - high
+     - The tester cannot reach OUT. The plan gave it no pad, and a pad wired straight to OUT would
+       load the buffer with pad capacitance that no bench sees.
+     - ``channel`` has a test output TOUT: OUT through 10 kOhm of ``res_high_po`` to the kit's
+       analog pad. Every bench carries the pad; ``testmode`` reads TOUT through the tester's
+       voltmeter (100 MOhm, 20 pF).
+     - Every bench; ``testmode`` (row test_read).

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""PRBS7 eye opening"""
+
+import argparse
+
+import numpy as np
+
+from prbs7 import BIT_RATE, LENGTH, prbs7
+from wrdata import MeasureError, number, progress, read_table, run
+
+STEPS = 64
+MIN_CORRELATION = 0.3
+
+
+def align(time, value, start, rate):
+    """Find the bit centre of pattern bit 0 and the polarity by folding the record onto one period."""
+    interval = 1.0 / rate
+    step = interval / STEPS
+    period = LENGTH * STEPS
+    count = int(np.floor((time[-1] - start) / step)) + 1
+    if count < period:
+        raise MeasureError(f"record after {start:g} s is shorter than one pattern "
+                           f"({LENGTH * interval:.4g} s)")
+    grid = start + step * np.arange(count)
+    samples = np.interp(grid, time, value)
+    if np.ptp(samples) <= 0:
+        raise MeasureError("signal is flat after the start time")
+
+    # fold onto one period and correlate with the NRZ pattern
+    folded = np.bincount(np.arange(count) % period, weights=samples, minlength=period)
+    folded /= np.bincount(np.arange(count) % period, minlength=period)
+    folded -= folded.mean()
+    template = np.repeat(2.0 * prbs7() - 1.0, STEPS)
+    correlation = np.fft.irfft(np.fft.rfft(folded) * np.conj(np.fft.rfft(template)), period)
+    lag = int(np.argmax(np.abs(correlation)))
+    strength = abs(correlation[lag]) / (np.linalg.norm(folded) * np.linalg.norm(template))
+    if strength < MIN_CORRELATION:
+        raise MeasureError(f"no PRBS7 pattern in the record (correlation {strength:.2f})")
+    polarity = 1.0 if correlation[lag] > 0 else -1.0
+    centre = start + (lag + (STEPS - 1) / 2.0) * step
+    return centre, polarity, strength
+
+
+def eye(time, value, start, rate):
+    """Inner and outer eye height at the best phase, in the signal's own polarity."""
+    interval = 1.0 / rate
+    centre, polarity, strength = align(time, value, start, rate)
+
+    # bits whose whole interval lies inside the record after the start
+    first = int(np.ceil((start + interval / 2 - centre) / interval))
+    last = int(np.floor((time[-1] - interval / 2 - centre) / interval))
+    index = np.arange(first, last + 1)
+    bits = prbs7()[index % LENGTH]
+    if index.size < LENGTH or bits.min() == bits.max():
+        raise MeasureError(f"only {max(index.size, 0)} whole bits after {start:g} s")
+
+    # scan the phase over one unit interval
+    best = None
+    for offset in (np.arange(STEPS) / STEPS - 0.5) * interval:
+        sample = polarity * np.interp(centre + index * interval + offset, time, value)
+        ones, zeros = sample[bits == 1], sample[bits == 0]
+        inner = ones.min() - zeros.max()
+        outer = ones.max() - zeros.min()
+        if best is None or inner > best[0]:
+            best = (inner, outer, offset)
+    inner, outer, offset = best
+    delay = (centre - start) % (LENGTH * interval)
+    return inner, outer, {"bits": index.size, "polarity": polarity, "phase": offset / interval,
+                          "delay": delay, "correlation": strength}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Vertical eye opening of a PRBS7 record.")
+    parser.add_argument("record", nargs="?", default="eye.txt",
+                        help="wrdata file, in $SIGNOFF_DIR unless a path (default eye.txt)")
+    parser.add_argument("--signal", default="v(out)", help="column to measure (default v(out))")
+    parser.add_argument("--start", default="0", help="use the bits after this time in s")
+    parser.add_argument("--stop", help="use the bits before this time in s (default: end of record)")
+    parser.add_argument("--rate", default=str(BIT_RATE), help="bit rate (default 622.08e6)")
+    parser.add_argument("--figure", choices=("eye_mv", "eye_pct"), default="eye_mv")
+    args = parser.parse_args()
+    try:
+        start, rate = number(args.start), number(args.rate)
+        stop = None if args.stop is None else number(args.stop)
+    except ValueError as error:
+        parser.error(str(error))
+
+    def measure():
+        table = read_table(args.record, scale="time")
+        time, value = table.scale, table.column(args.signal).real
+        if stop is not None:
+            if stop <= start:
+                raise MeasureError("--stop must come after --start")
+            value, time = value[time <= stop], time[time <= stop]
+        inner, outer, found = eye(time, value, start, rate)
+        progress("eye", f"{found['bits']} bits, polarity {found['polarity']:+.0f}, pattern start "
+                        f"{found['delay'] * 1e9:.4f} ns after {start:g} s, phase {found['phase']:+.3f} UI, "
+                        f"inner {inner * 1e3:.4g} mV, outer {outer * 1e3:.4g} mV")
+        if args.figure == "eye_mv":
+            return [("eye_mv", inner * 1e3)]
+        if outer <= 0:
+            raise MeasureError("outer eye height is not positive")
+        return [("eye_pct", 100.0 * inner / outer)]
+
+    run("eye", measure)
+
+
+if __name__ == "__main__":
+    main()
