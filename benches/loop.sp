@@ -33,18 +33,20 @@ set wr_vecnames
 compose currents values 0 20u 100u 300u 1m 2m
 let state = 0
 while state < 6
+  set idx = "$&state"
   let idc = currents[state]
   alter iph dc = $&idc
+  op
+  let vctl_state = v(xdut.vctl)
+  print vctl_state
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 40 1meg 20g
-  wrdata tian_v$&state.txt v(in) i(vprobe)
-  let vctl_state = v(xdut.vctl)[0]
-  print vctl_state
+  wrdata tian_v{$idx}.txt v(in) i(vprobe)
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   ac dec 40 1meg 20g
-  wrdata tian_i$&state.txt v(in) i(vprobe) v(out)
+  wrdata tian_i{$idx}.txt v(in) i(vprobe) v(out)
   let state = state + 1
 end
 .endc

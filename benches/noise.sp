@@ -15,12 +15,13 @@ rhold hold_drive agc_hold 1k
 * mid-band transimpedance at 10 MHz
 ac lin 1 10meg 10meg
 let zt_ohm = mag(v(out))
-let zt_keep = zt_ohm[0]
+set zt = "$&zt_ohm"
+print zt_ohm
 
 * output noise integrated over the band; the sparse solver, because KLU breaks .noise
 noise v(out) iph dec 40 1meg 450meg 1
 setplot noise2
-let in_rms_na = onoise_total / zt_keep * 1e9
+let in_rms_na = onoise_total / $zt * 1e9
 let out_rms_uv = onoise_total * 1e6
 print out_rms_uv
 print in_rms_na

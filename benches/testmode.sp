@@ -18,17 +18,17 @@ rinj inj_drive inj_en 1k
 
 .control
 ac lin 1 10meg 10meg
-let zt_ac = mag(v(out))
-let zt_ac_ohm = zt_ac[0]
+let zt_ac_ohm = mag(v(out))
+print zt_ac_ohm
+set zt_ac = "$&zt_ac_ohm"
 tran 2n 3u 0 5n
 meas tran tout_before avg v(tout_pad) from=0.8u to=0.95u
 meas tran tout_during avg v(tout_pad) from=2.8u to=2.95u
 meas tran vctl_before avg v(xdut.xchannel.vctl) from=0.8u to=0.95u
 meas tran vctl_peak max v(xdut.xchannel.vctl) from=1u to=3u
 let zt_test_ohm = (tout_before - tout_during) / 10u
-let err_pct = (zt_test_ohm / zt_ac_ohm - 1) * 100
+let err_pct = (zt_test_ohm / $zt_ac - 1) * 100
 let vctl_shift_mv = (vctl_peak - vctl_before) * 1000
-print zt_ac_ohm
 print zt_test_ohm
 print err_pct
 print vctl_shift_mv

@@ -13,10 +13,14 @@ xsink_out SOURCE_GATE SINK_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=
 xsource_in SOURCE_GATE SOURCE_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.7 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsource OUT SOURCE_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=900 l=0.7 nf=75 ad=135 as=135 pd=912 ps=912  $ Vdsat 0.15 V, L for output resistance
 
-* follower
-xfollow VSS TIA_OUT OUT OUT sky130_fd_pr__pfet_01v8_lvt w=800 l=0.35 nf=80 ad=116 as=116 pd=823 ps=823  $ wide for low Vsg at ss_cold, own n-well
+* hold the source's gate at AC ground, because its Cgd would otherwise move it with OUT and
+* make the buffer's gain at 10 MHz differ from its gain at DC
+xcdec SOURCE_GATE VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* The MOS model leaves out the follower's n-well junction to substrate, which sits on OUT.
-* Keep it here with the estimated area of the drawn well (about 0.12 pF).
-xwell VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=124
+* follower
+xfollow VSS TIA_OUT OUT OUT sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=29 pd=206 ps=206  $ own n-well; wider loads TIA_OUT so far that the channel rings
+
+* estimated junction of the follower's own n-well to substrate, which the MOS model leaves
+* out and which sits on OUT (about 900 um2 of well)
+cwell OUT VSS 120f
 .ends buf
