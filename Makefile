@@ -26,7 +26,7 @@ overload:
 
 # regenerate the committed PRBS7 stimuli
 stimulus:
-	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_func.inc --high 20u --start 2u
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_func.inc --high 20u --start 4u
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_overload.inc --high 2m --start 1.5u --repeats 12
 
 # capacitance of the kit's analog pad from Magic

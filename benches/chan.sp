@@ -18,14 +18,14 @@ xload out vddl 0 li_load
 vtest test_drive 0 0
 rtest test_drive test_en 1k
 
-* 4 x 127 bits from 2 us
+* 4 x 127 bits from 4 us, once the bias has started at every corner
 .include ../tests/cases/prbs7_func.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 2.82u 0 80p
+tran 20p 4.82u 0 80p
 wrdata eye.txt v(out)
-meas tran out_mean avg v(out) from=2.2u to=2.8u
+meas tran out_mean avg v(out) from=4.2u to=4.8u
 .endc
 .end

@@ -27,6 +27,7 @@ xmfp VSS TIA_OUT peak peak sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2
 + ad=0.73 as=1.45 pd=5.8 ps=11.6
 xcpk peak VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* threshold: 1 uA across 100 kOhm lifts DET 100 mV above the peak
-xrth DET peak VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* threshold: 1 uA across 70 kOhm lifts DET 70 mV above the peak; the detector reads a
+* 100 MHz peak about 50 mV short, so the AGC holds TIA_OUT near 0.25 V pp there
+xrth DET peak VSS sky130_fd_pr__res_high_po w=0.35 l=70
 .ends

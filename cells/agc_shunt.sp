@@ -6,10 +6,10 @@
 xmf IN VCTL TIA_OUT TIA_OUT sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4
 + ad=1.74 as=2.61 pd=14.3 ps=21.5
 
-* load shunt, two thirds of the feedback shunt: it lowers A0 as the feedback shunt raises the
+* load shunt, half the feedback shunt: it lowers A0 as the feedback shunt raises the
 * feedback factor, which holds the loop gain and its phase margin over the AGC range
-xml VDD VCTL TIA_OUT TIA_OUT sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xml VDD VCTL TIA_OUT TIA_OUT sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2
++ ad=0.87 as=1.74 pd=7.16 ps=14.32
 
 * overload clamp: conducts once IN climbs a threshold above TIA_OUT, which limits how far
 * an overload from idle lifts the input device's gate before the AGC acts

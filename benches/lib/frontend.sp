@@ -8,13 +8,16 @@ Rs PHOTO ANODE 20
 
 * analog pad, kit sky130_ef_io__analog_minesd_pad
 * The kit's SPICE gives its ESD diodes area=5e13 pj=1.02e8, which reads as 50 m2 in ngspice (about
-* 60 mF and 13 mA of leakage at 0.7 V). The diodes are instead the kit devices at the size that Magic
-* extracts from the layout (50 um2, 102 um). The plate is the C-only extraction to substrate of the
-* kit's layout by scripts/pad_cap.sh: 59.2 fF on PAD and 181.5 fF on CORE.
+* 60 mF and 13 mA of leakage at 0.7 V). The diodes are instead plain junctions fitted to the kit's
+* pw2nd_11v0 and pd2nw_11v0 devices at the size that Magic extracts from the layout (50 um2, 102 um):
+* about 40 fF each near 0.7 V. The kit's own diode cards stalled the transient at 85 C in some
+* mismatch samples, so they are not used here. The plate is the C-only extraction to substrate of
+* the kit's layout by scripts/pad_cap.sh: 59.2 fF on PAD and 181.5 fF on CORE.
 .subckt pad_analog CORE PAD VDDIO VSSIO
 R0 PAD CORE sky130_fd_pr__res_generic_m5 w=253 l=0.1
-D0 VSSIO CORE sky130_fd_pr__diode_pw2nd_11v0 area=50 pj=102
-D1 CORE VDDIO sky130_fd_pr__diode_pd2nw_11v0 area=50 pj=102
+.model esd_junction d is=5e-16 n=1.05 cjo=55f vj=0.7 m=0.35 rs=5
+D0 VSSIO CORE esd_junction
+D1 CORE VDDIO esd_junction
 Cpad PAD VSSIO 59.2f
 Ccore CORE VSSIO 181.5f
 .ends pad_analog
