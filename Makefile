@@ -33,10 +33,9 @@ stimulus:
 pad-cap:
 	bash scripts/pad_cap.sh
 
-# figures for the README from sign-off runs at tt
+# figures for the README, from the tt runs of the last whole sign-off
 plots:
-	$(SIGNOFF) sim $(CONFIG) ac agc chan --corner tt
-	$(PYTHON) scripts/plots.py build/signoff/preamp.sim.ac+agc+chan/spec doc
+	$(PYTHON) scripts/plots.py build/signoff/preamp/spec doc
 
 clean:
 	rm -rf build .pytest_cache

@@ -12,7 +12,10 @@ vhold hold_drive 0 0
 rhold hold_drive agc_hold 1k
 
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 50 100k 10g
+wrdata response.txt v(out)
 meas ac zt_dbohm find vdb(out) at=10meg
 meas ac peak_dbohm max vdb(out) from=10meg to=10g
 let threshold = zt_dbohm - 3

@@ -24,7 +24,7 @@ rtest test_drive test_en 1k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 4.82u 0 80p
+tran 50p 4.82u 0 200p
 wrdata eye.txt v(out)
 meas tran out_mean avg v(out) from=4.2u to=4.8u
 .endc

@@ -24,7 +24,7 @@ rtest test_drive test_en 1k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 3.96u 0 80p
+tran 50p 3.96u 0 200p
 wrdata eye.txt v(out)
 meas tran out_mean avg v(out) from=3.3u to=3.95u
 .endc

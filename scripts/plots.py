@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Figures for the README from the wrdata files of sign-off runs at one corner"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from wrdata import MeasureError, progress, read_table  # noqa: E402
+
+BIT = 1 / 622.08e6
+
+
+def response(folder, output):
+    table = read_table(folder / "ac" / "tt" / "response.txt")
+    frequency = table.scale
+    magnitude = table.column("v(out)")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.semilogx(frequency, 20 * np.log10(np.abs(magnitude)))
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|Z_t| (dBOhm)")
+    axes.set_ylim(40, 80)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_title("Transimpedance at OUT, tt, AGC idle")
+    figure.tight_layout()
+    figure.savefig(output / "response_tt.png", dpi=100)
+
+
+def acquisition(folder, output):
+    table = read_table(folder / "agc" / "tt" / "vctl.txt")
+    time = table.scale
+    control = table.column("v(xdut.xchannel.vctl)")
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(time * 1e6, control)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VCTL (V)")
+    axes.grid(True, alpha=0.3)
+    axes.set_title("AGC acquisition of 2 mA pp at 100 MHz, tt")
+    figure.tight_layout()
+    figure.savefig(output / "agc_tt.png", dpi=100)
+
+
+def eye(folder, output, start):
+    table = read_table(folder / "chan" / "tt" / "eye.txt")
+    time = table.scale
+    signal = table.column("v(out)")
+    keep = time >= start
+    phase = np.mod(time[keep] - start, 2 * BIT)
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.plot(phase * 1e9, signal[keep] * 1e3, ",", alpha=0.5)
+    axes.set_xlabel("time in two unit intervals (ns)")
+    axes.set_ylabel("OUT (mV)")
+    axes.grid(True, alpha=0.3)
+    axes.set_title("Eye at OUT, 20 uA pp PRBS7, tt")
+    figure.tight_layout()
+    figure.savefig(output / "eye_tt.png", dpi=100)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="the spec folder of a sign-off run that holds ac, agc and chan at tt")
+    parser.add_argument("output", type=Path, help="folder for the PNG files")
+    parser.add_argument("--eye-start", type=float, default=4.1e-6, help="first time of the eye in s")
+    args = parser.parse_args()
+    if not args.output.is_dir():
+        raise MeasureError(f"no folder {args.output}")
+    progress("plots", "frequency response")
+    response(args.runs, args.output)
+    progress("plots", "AGC acquisition")
+    acquisition(args.runs, args.output)
+    progress("plots", "eye")
+    eye(args.runs, args.output, args.eye_start)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"plots: error: {error}", file=sys.stderr)
+        sys.exit(1)

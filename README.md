@@ -1,0 +1,102 @@
+# currentpreamp
+
+currentpreamp is hard IP for a sky130 fibre-link transceiver: the optical receiver front end of a
+622 Mbit/s channel. A shunt-feedback transimpedance amplifier (TIA) turns the photocurrent of a
+0.6 pF PIN photodiode into a voltage for an on-chip limiting amplifier. Its gain stage is a
+common-source input device cascoded by a common-gate device and closed by a 5 kOhm `res_high_po`
+feedback resistor. The response has two poles and no compensation capacitor: the input pole
+(feedback resistor on the whole input capacitance) dominates, and the gain stage's output pole is
+placed for a flat response. An AGC shunts the feedback resistor and the stage's load on one control
+voltage, so a 2 mA pp overload is handled with the response still flat. A test injector lets a wafer
+tester read the transimpedance without light.
+
+Every block is hand-written SPICE on the kit's devices (`sky130_fd_pr`), simulated in ngspice 45.
+
+```
+                 VDD                                         VDD
+   photodiode     |                                           |
+  I || 0.6 pF --[pad]-- IN --+-- tia_gain ----- TIA_OUT --+-- buf ---- OUT ---> limiting amplifier
+                             |  (CS + cascode,     |       |  (PMOS      |        input stage
+  tester -> ITEST --> inj ---+   resistor load)    |       |  follower)  +-- 10 kOhm -- TOUT --[pad]--> tester
+  (100 uA)   (10:1) INJ_EN   +------ tia_rf -------+       |
+                             +-- agc_shunt (R_F, load) <---+-- agc_det --> agc_int --> VCTL
+                             |                                 (peak vs.     (integrator,
+                  bias (beta multiplier, start-up) --> all      idle replica)  AGC_HOLD)
+```
+
+## Results
+
+Figures from `signoff run signoff/preamp.toml` (the CI's run), on the schematic with junction areas
+and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout,
+and the Python model is not built yet. Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold
+(1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with the passives moving with the process.
+
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+The rows that are missed or not built yet are listed, with their reasons, in `signoff/pending`,
+which the CI prints. The figures below are made by `make plots` from the tt runs of the same sign-off
+(benches `ac`, `agc` and `chan`).
+
+![Transimpedance at OUT](doc/response_tt.png)
+![AGC acquisition](doc/agc_tt.png)
+![Eye at OUT](doc/eye_tt.png)
+
+## Commands
+
+The main job, the whole channel from a supply ramp with a 622 Mbit/s PRBS7 at the typical corner:
+
+```
+make channel
+```
+
+The tests, which are the CI's test command: the measurement scripts' own tests, then the whole
+sign-off:
+
+```
+make test
+```
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a
+last line of `SIGNOFF PASS` is signed off. While rows are open, the run ends `SIGNOFF OPEN` or
+`SIGNOFF FAIL`, and `signoff/pending` says why. ngspice 45, Magic and the sky130 kit in `$PDK_ROOT`
+are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| IN | input | Photodiode anode, through the kit's analog pad. Photocurrent flows into IN. |
+| OUT | output | Buffer output, DC coupled to the limiting amplifier's input stage (about 1.3 V at tt). |
+| TOUT | output | Test output for the wafer tester: OUT through 10 kOhm, to an analog pad. |
+| ITEST | input | Test current. The tester draws 100 uA out of this pin. Left open in the product. |
+| TEST_EN | input | Test mode (IP top `preamp`). While high, 10 uA are stepped into IN and the AGC is held idle. |
+| INJ_EN, AGC_HOLD | input | Injector enable and AGC hold (analog top `preamp_ana`). `preamp` drives both from TEST_EN through kit inverters. |
+| VDD, VSS | supply | 1.71 to 1.89 V, -40 to 85 C. |
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| `tia_gain` | `cells/tia_gain.sp` | `nfet_01v8_lvt` input device (120 um), `nfet_01v8` cascode, 1.7 kOhm load with a 2.2 mA PMOS current source |
+| `tia_rf` | `cells/tia_rf.sp` | four equal `res_high_po` segments, 5 kOhm |
+| `agc_shunt` | `cells/agc_shunt.sp` | feedback shunt and load shunt (`nfet_01v8_lvt`, body on TIA_OUT in deep n-well), overload clamp |
+| `inj` | `cells/inj.sp` | cascoded `pfet_01v8_lvt` 10:1 mirror, L = 4 um units, enable |
+| `tia_core` | `cells/tia_core.sp` | the level to be drawn: gain stage, feedback resistor, shunts, injector |
+| `agc_det` | `cells/agc_det.sp` | negative-peak detector against a replica of the idle TIA_OUT level, 70 mV threshold |
+| `agc_int` | `cells/agc_int.sp` | degenerated-pair integrator on 8 pF, hold switch |
+| `bias` | `cells/bias.sp` | cascoded beta multiplier with start-up, five 20 uA outputs and VCAS |
+| `buf` | `cells/buf.sp` | `pfet_01v8_lvt` source follower in its own n-well, 1.5 mA |
+| `channel` | `cells/channel.sp` | all of the above, with the input device's gate as its own port (GATE) |
+| `preamp_ana` | `cells/preamp_ana.sp` | analog top: `channel` with GATE joined to IN |
+| `preamp` | `cells/preamp.sp` | IP top: `preamp_ana` with TEST_EN decoded by kit inverters |
+
+Each IBIAS pin is a 20 uA current sunk by the bias block from a diode-connected PMOS in the block.
+The benches (`benches/`) include the photodiode model (0.6 pF, 20 Ohm), the kit's analog pad with
+its capacitance from Magic's extraction of the kit's layout (`scripts/pad_cap.sh`), the limiting
+amplifier's input stage, and in test mode the tester's forced current and voltmeter
+(`benches/lib/frontend.sp`).
+
+Design notes are in `doc/`: the design review (`doc/design_review.rst`), the failures met while
+designing (`doc/failures.md`) and the datasheet with the tester's procedure (`doc/datasheet.md`).

@@ -1,0 +1,55 @@
+# currentpreamp datasheet
+
+The preamplifier converts the photocurrent of a 0.6 pF PIN photodiode into a voltage at OUT for
+an on-chip limiting amplifier, at 622 Mbit/s. Photocurrent flows into IN and pulls OUT down. The
+figures below come from the sign-off's benches on the schematic (junction areas and estimated wire
+loads, no extracted layout yet); the README's table gives them per row with the corner where the
+worst value was found.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply VDD | 1.71 to 1.89 V |
+| Temperature | -40 to 85 C |
+| Photodiode | 0.6 pF, 20 Ohm series, cathode on a supply |
+| Load on OUT | limiting amplifier's NMOS input pair (10/0.15 um per side), 30 fF of wire |
+| Bias | internal beta multiplier; no external reference |
+
+## Normal operation
+
+With TEST_EN low (`preamp`) the injector is off and the AGC is free. For small signals the AGC is
+idle (VCTL at VSS), and the channel has its full transimpedance of about 4.2 kOhm at tt. The AGC
+begins to act once the negative peak of TIA_OUT lies more than about 70 mV (detected) below its
+idle level. For a 2 mA pp input at 100 MHz it regulates OUT to about 0.25 V pp within 0.8 us, with
+no overshoot of VCTL. During that acquisition the TIA is overloaded, and IN rises to about 1.67 V
+at tt before the AGC takes hold. The overload clamp in `agc_shunt` limits that rise.
+
+The bias starts by itself from supply ramps of 1 us and 100 us, and settles within 2 us of the end
+of the ramp at every corner.
+
+## Test mode for wafer sort
+
+At wafer sort there is no light. The tester reads the transimpedance through the test injector
+instead:
+
+1. Power the die at 1.8 V. Leave IN open (no light) and keep TCK stopped.
+2. Force 100 uA out of ITEST with a source whose compliance is -0.5 V to VDD. ITEST settles near
+   1.0 V at tt (0.8 V at ss, -40 C).
+3. Raise TEST_EN. This holds the AGC idle (AGC_HOLD) and steps 10 uA into IN (INJ_EN).
+   With the sequencer not built yet, both follow TEST_EN at once through inverters.
+4. Read TOUT with a DC voltmeter of 100 MOhm or more, once with TEST_EN low (V0) and once with
+   TEST_EN high (V1), each after 2 us of settling. TOUT is OUT through 10 kOhm, so a 20 pF probe
+   settles within 2 us.
+5. The transimpedance is Z_t = (V0 - V1) / 10 uA, untrimmed. The 10:1 mirror ratio is taken as
+   exact.
+
+The specification holds this reading to within 5% of the AC mid-band transimpedance (at 10 MHz) of
+the same die, at mean plus three standard deviations over mismatch. The step moves OUT by about
+43 mV at tt, well below the AGC's onset, and AGC_HOLD keeps VCTL within a millivolt of VSS.
+
+## Known limits of this version
+
+The THD at OUT with the AGC settled on 2 mA pp at 100 MHz exceeds the specification's 5% at three
+of the four corners. The core is not drawn yet, the sequencer and the Python model are not built,
+and `signoff/pending` lists every open row.
