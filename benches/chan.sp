@@ -21,6 +21,10 @@ rtest test_drive test_en 1k
 * 4 x 127 bits from 4 us, once the bias has started at every corner
 .include ../tests/cases/prbs7_func.inc
 
+* A 10 GOhm shunt on every node keeps the high-impedance nodes from slowing the Newton
+* iterations while the AGC relaxes after start-up; it leaks 0.2 nA at most.
+.option rshunt=1e10
+
 .control
 set wr_singlescale
 set wr_vecnames

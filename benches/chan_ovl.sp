@@ -21,6 +21,10 @@ rtest test_drive test_en 1k
 * 12 x 127 bits from 1.5 us; the AGC settles within the first 1.5 us of light
 .include ../tests/cases/prbs7_overload.inc
 
+* A 10 GOhm shunt on every node keeps the high-impedance nodes from slowing the Newton
+* iterations while the AGC relaxes after start-up; it leaks 0.2 nA at most.
+.option rshunt=1e10
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -38,3 +38,40 @@ so the AGC settles near 1.6 V with a large overdrive.
 A 2 mA step from idle drove TIA_OUT to its floor, and IN rose until an ESD diode conducted.
 ngspice then stopped with a time step too small. A small diode-connected `nfet_01v8_lvt` from IN to
 TIA_OUT now clamps IN while the AGC acquires.
+
+## Kit diode cards stalled the transient
+The deep n-well junction under the shunts was first the kit's parasitic `pw2dn` card, and later its
+`pw2nd_05v5` diode. The first kicked TIA_OUT by several millivolts at random time steps, and the
+second stalled the transient while VDD ramped up. The pad fixture's `pw2nd_11v0` and `pd2nw_11v0`
+cards stalled one mismatch sample of the test-mode bench at ss, 85 C. Both well junctions are now
+estimated capacitances (20 fF on TIA_OUT to VDD, 120 fF on OUT), and the pad's ESD diodes are plain
+junctions fitted to the kit devices.
+
+## Output buffer too wide
+The first buffer used an 800 um follower for gain at ss, -40 C. Its capacitance on TIA_OUT
+(about 90 fF) made the channel ring, and at 300 um or more the transient did not advance. The
+follower is now 200 um. With 20 fF of wire it still gives the 70 dBOhm row 1.1 dB of margin at
+ff, -40 C.
+
+## AGC load shunt too weak for the phase margin
+With a 2 um load shunt against the 12 um feedback shunt, the loop gain rose from 24 to 105 at
+100 uA of DC photocurrent, because the feedback shunt raised the feedback factor before the load
+shunt lowered A0. The phase margin fell to 36 degrees. The load shunt is now 6 um, and the least
+margin over the AGC range is 63 degrees at tt.
+
+## THD of the regulated output (open)
+The THD row is not met. Attempt 1: 2 um load shunt, 100 mV threshold, 4.4% at tt with 36 degrees of
+phase margin. Attempt 2: 8 um load shunt, 6.7% at tt. Attempt 3: 6 um load shunt and a 70 mV
+threshold, 3.6% at tt but 5.3 to 6.4% at the slow and fast corners, where the detector reads the
+100 MHz peak short and the AGC regulates up to 0.30 V pp. The load shunt works in saturation, and
+its current follows TIA_OUT's swing, so a larger load shunt buys phase margin with distortion. A
+triode load shunt, or a detector that holds the 100 MHz peak better, are the next steps.
+
+## Channel bench measured before the bias had started
+The first `chan` bench started its PRBS7 at 2 us, 1 us after the supply ramp. At ss, -40 C the bias
+takes up to 2 us after the ramp, so the pattern was lost. The pattern now starts at 4 us.
+
+## Slow transients from high-impedance nodes
+The channel benches took up to 20 minutes a corner, with 12 Newton iterations a time point while the
+AGC relaxed after start-up. A 10 GOhm shunt on every node (`rshunt`) in those two benches halves
+the iterations. The same shunt stalled the `agc` bench at tt, so it is not set for the others.
