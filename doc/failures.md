@@ -75,3 +75,9 @@ takes up to 2 us after the ramp, so the pattern was lost. The pattern now starts
 The channel benches took up to 20 minutes a corner, with 12 Newton iterations a time point while the
 AGC relaxed after start-up. A 10 GOhm shunt on every node (`rshunt`) in those two benches halves
 the iterations. The same shunt stalled the `agc` bench at tt, so it is not set for the others.
+
+## Test-mode reference loaded by the tester's probe
+The first test-mode bench took its 10 MHz reference with the tester's voltmeter attached. Above
+0.8 MHz the meter's 20 pF behind the 10 kOhm test resistor loads OUT, which took 1.4% off the AC
+value and pushed the read at ss, -40 C to 5.2% at three sigma. The probe is now lifted for the
+.ac, so the reference is the channel's own transimpedance.
