@@ -36,9 +36,9 @@ xm2 outp ref tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58
 xrl1 VDDL outn VSS sky130_fd_pr__res_high_po w=2.85 l=2.5
 xrl2 VDDL outp VSS sky130_fd_pr__res_high_po w=2.85 l=2.5
 
-* reference input near 1.13 V, the level of OUT at tt
-xrtop VDDL ref VSS sky130_fd_pr__res_high_po w=0.69 l=27
-xrbot ref VSS VSS sky130_fd_pr__res_high_po w=0.69 l=46
+* reference input near 1.3 V, the level of OUT at tt
+xrtop VDDL ref VSS sky130_fd_pr__res_high_po w=0.69 l=20
+xrbot ref VSS VSS sky130_fd_pr__res_high_po w=0.69 l=53
 xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wiring to the stage
