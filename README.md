@@ -26,14 +26,34 @@ Every block is hand-written SPICE on the kit's devices (`sky130_fd_pr`), simulat
 
 ## Results
 
-Figures from `signoff run signoff/preamp.toml` (the CI's run), on the schematic with junction areas
-and estimated wire loads. The core is not drawn yet, so no figure comes from an extracted layout,
+Figures from `signoff run signoff/preamp.toml` as run by `.ci/run` on a clean clone (SIGNOFF OPEN,
+517 s of CI on 8 cores), on the schematic with junction areas and estimated wire loads. The core
+is not drawn yet, so no figure comes from an extracted layout,
 and the Python model is not built yet. Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold
 (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with the passives moving with the process.
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| zt | >= 70 dBohm | 71.102 dBohm | ff_cold | 71.102 to 73.681 | met on the schematic |
+| bw | >= 300 MHz | 629.15 MHz | ss_hot | 629.15 to 719.58 | met on the schematic |
+| bw_stretch | >= 435 MHz | 629.15 MHz | ss_hot | 629.15 to 719.58 | met on the schematic (stretch) |
+| noise | <= 100 nA rms | 84.117 nA rms | ss_hot | 65.294 to 84.117 | met on the schematic |
+| agc_settle | <= 2 us | 0.73466 us | ss_hot | 0.51795 to 0.73466 | met on the schematic |
+| agc_overshoot | <= 10 % | 0.031999 % | ff_cold | 0.021812 to 0.031999 | met on the schematic |
+| agc_thd | <= 5 % | 6.3477 % | ss_cold | 3.5817 to 6.3477 | missed on the schematic |
+| test_read | >= -5, <= 5 % | 4.4358 % | ss_cold, 3sigma of 30 samples | -1.6519 to 4.4358 | met on the schematic |
+| test_agc_idle | <= 10 mV | 0.37063 mV | ss_hot sample 27 | 0.045012 to 0.37063 | met on the schematic |
+| pm | >= 45 deg | 54.07 deg | ss_hot | 54.07 to 69.781 | met on the schematic |
+| power | <= 15 mW | 8.0017 mW | tt | one corner | met on the schematic |
+| func | >= 45 mV | 70.596 mV | ff_cold | 70.596 to 96.504 | met on the schematic |
+| func_overload | >= 50 % | 96.012 % | tt | one corner | met on the schematic |
+| startup | <= 5 us | 1.9883 us | ss_cold | 0.19035 to 1.9883 | met on the schematic |
+| model_bw | >= -10, <= 10 % | not measured |  |  | not measured |
+| dr_stretch | >= 33 dB | not measured |  |  | not measured (stretch) |
+| logic_bench | <= 0 count | not measured |  |  | not measured |
+| logic_reset | <= 0 count | not measured |  |  | not measured |
+| logic_slack | >= 0 ns | not measured |  |  | not measured |
+| logic_route | <= 0 count | not measured |  |  | not measured |
 
 The rows that are missed or not built yet are listed, with their reasons, in `signoff/pending`,
 which the CI prints. The figures below are made by `make plots` from the tt runs of the same sign-off
