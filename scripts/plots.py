@@ -17,33 +17,36 @@ from wrdata import MeasureError, progress, read_table  # noqa: E402
 BIT = 1 / 622.08e6
 
 
+def save(path, title, xlabel, ylabel, draw):
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    draw(axes)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def response(folder, output):
     table = read_table(folder / "ac" / "tt" / "response.txt")
     frequency = table.scale
     magnitude = table.column("v(out)")
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.semilogx(frequency, 20 * np.log10(np.abs(magnitude)))
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Z_t| (dBOhm)")
-    axes.set_ylim(40, 80)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.set_title("Transimpedance at OUT, tt, AGC idle")
-    figure.tight_layout()
-    figure.savefig(output / "response_tt.png", dpi=100)
+
+    def draw(axes):
+        axes.semilogx(frequency, 20 * np.log10(np.abs(magnitude)))
+        axes.set_ylim(40, 80)
+
+    save(output / "response_tt.png", "Transimpedance at OUT, tt, AGC idle", "frequency (Hz)", "|Z_t| (dBOhm)", draw)
 
 
 def acquisition(folder, output):
     table = read_table(folder / "agc" / "tt" / "vctl.txt")
     time = table.scale
     control = table.column("v(xdut.xchannel.vctl)")
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(time * 1e6, control)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("VCTL (V)")
-    axes.grid(True, alpha=0.3)
-    axes.set_title("AGC acquisition of 2 mA pp at 100 MHz, tt")
-    figure.tight_layout()
-    figure.savefig(output / "agc_tt.png", dpi=100)
+    save(output / "agc_tt.png", "AGC acquisition of 2 mA pp at 100 MHz, tt", "time (us)", "VCTL (V)",
+         lambda axes: axes.plot(time * 1e6, control))
 
 
 def eye(folder, output, start):
@@ -52,14 +55,8 @@ def eye(folder, output, start):
     signal = table.column("v(out)")
     keep = time >= start
     phase = np.mod(time[keep] - start, 2 * BIT)
-    figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.plot(phase * 1e9, signal[keep] * 1e3, ",", alpha=0.5)
-    axes.set_xlabel("time in two unit intervals (ns)")
-    axes.set_ylabel("OUT (mV)")
-    axes.grid(True, alpha=0.3)
-    axes.set_title("Eye at OUT, 20 uA pp PRBS7, tt")
-    figure.tight_layout()
-    figure.savefig(output / "eye_tt.png", dpi=100)
+    save(output / "eye_tt.png", "Eye at OUT, 20 uA pp PRBS7, tt", "time in two unit intervals (ns)", "OUT (mV)",
+         lambda axes: axes.plot(phase * 1e9, signal[keep] * 1e3, ",", alpha=0.5))
 
 
 def main():

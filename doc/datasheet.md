@@ -2,9 +2,9 @@
 
 The preamplifier converts the photocurrent of a 0.6 pF PIN photodiode into a voltage at OUT for
 an on-chip limiting amplifier, at 622 Mbit/s. Photocurrent flows into IN and pulls OUT down. The
-figures below come from the sign-off's benches on the schematic (junction areas and estimated wire
-loads, no extracted layout yet); the README's table gives them per row with the corner where the
-worst value was found.
+figures below come from the CI's `signoff run signoff/preamp.toml` on the schematic (junction areas
+and estimated wire loads, no extracted layout yet), except the ITEST levels, which come from the
+injector's own block check; the README's table gives each row's worst value and its corner.
 
 ## Operating conditions
 

@@ -1,6 +1,8 @@
 # Design failures
 
-Each failure met while designing the channel, with its cause and fix.
+Each failure met while designing the channel, with its cause and fix. The figures come from
+`signoff sim` runs of the named bench at tt, or from block-level runs of the cell alone, before
+each fix; the figures after a fix are those of the CI's sign-off run in the README.
 
 ## Feedback resistor 20% high
 The first `tia_rf` used four segments of 5.3 um and measured 6 kOhm, not 5. Each `res_high_po`
