@@ -16,8 +16,6 @@ xml VDD VCTL TIA_OUT TIA_OUT sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2
 xmcl IN IN TIA_OUT TIA_OUT sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated junction of the shunts' p-well to its deep n-well on VDD (about 120 um2);
-* an estimate and not the kit's diode card, because that card stalls the transient
-* while VDD ramps up
-cdpw TIA_OUT VDD 20f
+* The p-well's junction to its deep n-well on VDD is drawn in the core's layout, and
+* the core's extraction carries it as a plain capacitance (Magic's 0.12 fF/um2).
 .ends

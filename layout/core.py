@@ -449,7 +449,7 @@ def main(path):
     inj_y1 = vdd_trunk + 2.6
     unit_y = inj_y1 + 1.8
     row_x0 = inj_x1 + 1.0 + 0.29 + BIAS_TOP_L + 0.33 + 3.0
-    unit_pitch = 0.29 + UNIT_L + 0.33 + 0.7
+    unit_pitch = 0.29 + UNIT_L + 0.33 + 0.8
     units = []
     for index in range(13):
         units.append(mos(d, row_x0 + index * unit_pitch, unit_y, "pfet_01v8_lvt", UNIT_W, UNIT_L, 1))
@@ -462,7 +462,7 @@ def main(path):
     inj_x2 = units[12]["right"] + 1.0
 
     # cascode row above, centred on the units; the bias replica at the left end
-    cascode_y = gate_strip[3] + 1.8
+    cascode_y = gate_strip[3] + 2.6
     cascodes = []
     for index in range(1, 12):
         x = units[index]["centre"] - (0.29 + CASCODE_UNIT_L + 0.33) / 2
@@ -553,6 +553,17 @@ def main(path):
     d.box("met1", cas_off["bottom"][0], cas_off["bottom"][1], inj_x2, cas_off["bottom"][3])
     pmos_small_top = max(device["gate"][3] for device in (pass_p, cas_off, inv_p, bias_copy, bias_in)) + 0.6
     inj_ring = ring(d, inj_x1, inj_y1, inj_x2, pmos_small_top, "ntap")
+
+    # n-tap strips below and above the cascodes, which are too far from the ring for LU.3;
+    # the upper one is tied on li alone, because met1 there carries the cascode gates
+    for strap_y, metal in ((gate_strip[3] + 0.5, True), (cascode_y + cascode_w + 1.6, False)):
+        d.box("tap", inj_x1, strap_y, inj_x2, strap_y + 0.41)
+        d.box("nsdm", inj_x1, strap_y - 0.125, inj_x2, strap_y + 0.535)
+        d.box("li", inj_x1, strap_y, inj_x2, strap_y + 0.41)
+        d.cuts("licon", inj_x1 + 0.3, strap_y + 0.12, inj_x2 - 0.3, strap_y + 0.29, 0.17, 0.17)
+        if metal:
+            d.box("met1", inj_x1, strap_y, inj_x2, strap_y + 0.41)
+            d.cuts("mcon", inj_x1 + 0.3, strap_y + 0.12, inj_x2 - 0.3, strap_y + 0.29, 0.17, 0.19)
     d.horizontal("met4", itest_y, itest_left - 0.35, inj_x2 + 2.0, width=0.5)
     d.pin("met4", "ITEST", inj_x2 + 1.4, itest_y - 0.25, inj_x2 + 2.0, itest_y + 0.25)
     for dummy, edge in ((units[0], inj_x1), (units[12], inj_x2)):
