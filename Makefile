@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff channel overload stimulus pad-cap plots clean
+.PHONY: all test unit signoff layout layout-picture channel overload stimulus pad-cap plots clean
 
 all: test
 
@@ -14,8 +14,18 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/tia_core.toml -j $(JOBS)
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# the core's layout, drawn by a klayout.db script
+layout:
+	mkdir -p build/layout
+	$(PYTHON) layout/core.py build/layout/tia_core.gds
+
+# the layout's picture in doc/
+layout-picture: layout
+	$(PYTHON) layout/picture.py build/layout/tia_core.gds doc/layout.png --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # the channel doing its job at the typical corner
 channel:
