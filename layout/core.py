@@ -30,6 +30,11 @@ def snap(value):
     return round(value * 200) / 200
 
 
+def grid(value):
+    """Database units on the kit's 5 nm grid."""
+    return 5 * round(value * 200)
+
+
 class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -38,10 +43,9 @@ class Drawing:
         self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        self.cell.shapes(self.index[layer]).insert(db.Box(
-            db.Point(round(x1 * 1000), round(y1 * 1000)), db.Point(round(x2 * 1000), round(y2 * 1000))))
+        x1, x2 = sorted((grid(x1), grid(x2)))
+        y1, y2 = sorted((grid(y1), grid(y2)))
+        self.cell.shapes(self.index[layer]).insert(db.Box(x1, y1, x2, y2))
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
         x1, x2 = sorted((x1, x2))
@@ -79,9 +83,8 @@ class Drawing:
         self.box(layer, x1, y1, x2, y2)
         pin_index = self.layout.layer(*PIN_LAYERS[layer])
         text_index = self.layout.layer(*TEXT_LAYERS[layer])
-        shape = db.Box(db.Point(round(x1 * 1000), round(y1 * 1000)), db.Point(round(x2 * 1000), round(y2 * 1000)))
-        self.cell.shapes(pin_index).insert(shape)
-        centre = db.Trans(db.Point(round((x1 + x2) * 500), round((y1 + y2) * 500)))
+        self.cell.shapes(pin_index).insert(db.Box(grid(x1), grid(y1), grid(x2), grid(y2)))
+        centre = db.Trans(db.Point(grid((x1 + x2) / 2), grid((y1 + y2) / 2)))
         self.cell.shapes(pin_index).insert(db.Text(name, centre))
         self.cell.shapes(text_index).insert(db.Text(name, centre))
 
@@ -339,13 +342,14 @@ def main(path):
     d.box("met3", plate_x, pmos_ring[3] - 0.41, plate_x + 2.0, decap_y)
 
     # feedback resistor: D RF RF RF RF D, then the load: D RL D
-    RF_L = 4.22
+    RF_LENGTHS = (4.22, 4.22, 4.22, 4.22)
     RL_L = 6.0
     RES_PITCH = RES_WIDTH + 0.5
     res_x0 = pmos_ring[2] + 0.18 + 1.8
     strips = []
-    for index in range(6):
-        strips.append(resistor(d, res_x0 + index * RES_PITCH, 0, RF_L))
+    lengths = (RF_LENGTHS[0],) + RF_LENGTHS + (RF_LENGTHS[-1],)
+    for index, length in enumerate(lengths):
+        strips.append(resistor(d, res_x0 + index * RES_PITCH, 0, length))
     load_x0 = res_x0 + 6 * RES_PITCH + 1.6
     for index in range(3):
         strips.append(resistor(d, load_x0 + index * RES_PITCH, 0, RL_L))
@@ -358,8 +362,8 @@ def main(path):
     for strip in dummy_strips:
         d.box("met1", strip["x0"] + 0.05, -1.0, strip["x0"] + RES_WIDTH - 0.05, strip["top"][3])
     for first, second, end in ((0, 1, "top"), (1, 2, "bottom"), (2, 3, "top")):
-        head = feedback[first][end]
-        d.box("met1", head[0], head[1], feedback[second][end][2], head[3])
+        left, right = feedback[first][end], feedback[second][end]
+        d.box("met1", left[2], min(left[1], right[1]), right[0], max(left[3], right[3]))
 
     # VSS: resistor ring to the NMOS ring
     d.box("met1", nmos_ring[2] - 0.41, -1.0, res_ring[0] + 0.41, -0.6)
@@ -382,7 +386,9 @@ def main(path):
     d.vertical("met4", x, load["top"][3] - 1.0, vdd_trunk, width=0.6)
     d.pad(x, vdd_trunk, "met3", "met4")
     vdd_left = pmos_ring[2] - 0.5
-    d.via(pmos_ring[2] - 0.41, vdd_trunk - 0.4, pmos_ring[2], vdd_trunk + 0.4, "met1", "met3")
+    ring_tap_y = (pmos_ring[1] + pmos_ring[3]) / 2
+    d.via(pmos_ring[2] - 0.41, ring_tap_y - 0.4, pmos_ring[2], ring_tap_y + 0.4, "met1", "met3")
+    d.box("met3", pmos_ring[2] - 0.41, ring_tap_y, pmos_ring[2], vdd_trunk)
 
     # AGC shunts in their own p-well over deep n-well, body on TIA_OUT
     SHUNT_W, SHUNT_L, SHUNT_NF = 12, 0.15, 4

@@ -83,3 +83,32 @@ The first test-mode bench took its 10 MHz reference with the tester's voltmeter 
 0.8 MHz the meter's 20 pF behind the 10 kOhm test resistor loads OUT, which took 1.4% off the AC
 value and pushed the read at ss, -40 C to 5.2% at three sigma. The probe is now lifted for the
 .ac, so the reference is the channel's own transimpedance.
+
+## Layout: VCTL riser shorted to IN
+The first LVS of the drawn core found IN and VCTL shorted. The VCTL riser on met2 ran down from the
+left end of the shunts' gate strap and crossed the met2 pad that takes the feedback shunt's drain
+(IN) up to met3. The riser now leaves the strap in the gap between the two shunts.
+
+## Layout: mirror units too close for their LVT implant, and too far from a tap
+In the injector's mirror row the LVT implant of neighbouring units stood 0.34 um apart (lvtn.2
+asks 0.38 um). The units are now 0.8 um apart. Magic's latch-up rule then found the 20 um tall
+mirror units and cascodes more than 15 um from an n-tap (LU.3), so two n-tap strips now run across
+the well, below and above the cascode row.
+
+## Layout: the estimated well junction is an ideal element
+LVS refuses the schematic's ideal capacitors, and `agc_shunt` held the estimated junction of its
+p-well to the deep n-well as one (`cdpw`, 20 fF). The layout now carries that junction, which
+Magic extracts as 13 fF between TIA_OUT and VDD, so the estimate is gone from the schematic.
+
+## Layout: core rows judged on fixtures without layout
+The core's rows first failed with "bias, buf has no layout yet", because the core's configuration
+listed the bias and the buffer as cells. The bench uses them only as the core's bias and load, so
+the configuration now lists the core alone and the bench takes the two from the project's cell
+files as fixtures.
+
+## Layout: bandwidth lost to the drawn core
+With the extracted core in every bench, the channel's bandwidth at tt fell from 703 to 598 MHz
+(`ac`), while its transimpedance stayed at 72.56 dBOhm. The extraction adds about 84 fF on TIA_OUT,
+mostly between the interleaved source and drain columns of the gain stage's 44-finger PMOS source
+(44 fF to VDD). The rows still hold with margin. Wider column spacing or drain columns on li would
+trade area or resistance for part of it.
