@@ -112,3 +112,15 @@ With the extracted core in every bench, the channel's bandwidth at tt fell from 
 mostly between the interleaved source and drain columns of the gain stage's 44-finger PMOS source
 (44 fF to VDD). The rows still hold with margin. Wider column spacing or drain columns on li would
 trade area or resistance for part of it.
+
+## Layout: the R_F fault no longer reached the simulation
+Once the channel's benches simulated the extracted core, the R_F segment fault, which changed only
+`tia_rf`'s schematic, left the bandwidth at 598 MHz, so row bw could not catch it. The fault now
+makes the same slip in the layout script, and its build remakes the GDS. LVS then matches, and
+bw falls to 189 MHz at tt.
+
+## Layout: gain stage PMOS cut off from VDD by a longer resistor
+Drawing that fault with one 42.2 um segment raised the resistor array and the VDD trunk above it
+past the top of the gain stage's n-well ring, where the trunk had been joined to the ring. LVS
+found the PMOS well and the MIM's bottom plate as a net of their own. The ring is now tapped at
+its middle and taken to the trunk on met3, wherever the trunk lies.

@@ -61,11 +61,11 @@ between and above the rows, because the rows are otherwise more than 15 um from 
 
 ## Changing a size
 
-Every device's size is a named constant just above the code that draws it (for example
-`INPUT_W, INPUT_L, INPUT_NF` for the input device, `RF_LENGTHS` for the four feedback segments, `UNIT_W,
-UNIT_L` for a mirror unit). Positions, rings and wells follow from the drawn extents, so a resize
-is a one-line change. You must make the same change in the cell's schematic, and then rerun
-`make layout` and the core's sign-off, because LVS compares the sizes within 1%.
+Every device's size is a named constant just above the code that draws it, for example
+`INPUT_W, INPUT_L, INPUT_NF` for the input device, `RF_LENGTHS` for the four feedback segments
+and `UNIT_W, UNIT_L` for a mirror unit. Positions, rings and wells follow from the drawn extents,
+so a resize is a one-line change. You must make the same change in the cell's schematic, and then
+rerun `make layout` and the core's sign-off, because LVS compares the sizes within 1%.
 
 ## Deep n-well junction
 
@@ -87,7 +87,10 @@ tt, ss_hot and ff_cold. The bench closes the loop at GATE, holds VCTL low and th
 feeds the core from the project's bias cell with the buffer and the limiting amplifier's input
 stage as its load. The bias and the buffer are schematic fixtures there, so the rows judge the
 extracted core alone. The planted layout fault (`tests/faults/rf_link_wrong_end.patch`) joins the
-wrong heads of two feedback segments, and LVS refuses it.
+wrong heads of two feedback segments, and LVS refuses it. The channel's own R_F fault
+(`tests/faults/rf_segment_length.patch`) now slips the segment's length in the schematic and in
+the layout script together, and its build remakes the GDS, so row bw still catches it (189 MHz at
+tt against 300).
 
 | Check | Result |
 |---|---|
