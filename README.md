@@ -27,9 +27,9 @@ Every block is hand-written SPICE on the kit's devices (`sky130_fd_pr`), simulat
 ## Results
 
 Figures from `signoff run signoff/preamp.toml` as run by `.ci/run` on a clean clone (SIGNOFF OPEN,
-517 s of CI on 8 cores), on the schematic with junction areas and estimated wire loads. The core
-is not drawn yet, so no figure comes from an extracted layout,
-and the Python model is not built yet. Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold
+517 s of CI on 8 cores), on the schematic with junction areas and estimated wire loads. They were
+taken before the core was drawn, so none comes from an extracted layout (the core's layout and its
+figures are described in doc/layout.md), and the Python model is not built yet. Corners: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold
 (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with the passives moving with the process.
 
 | Row | Limit | Worst | Where | Range over corners | Status |

@@ -109,9 +109,10 @@ files as fixtures.
 ## Layout: bandwidth lost to the drawn core
 With the extracted core in every bench, the channel's bandwidth at tt fell from 703 to 598 MHz
 (`ac`), while its transimpedance stayed at 72.56 dBOhm. The extraction adds about 84 fF on TIA_OUT,
-mostly between the interleaved source and drain columns of the gain stage's 44-finger PMOS source
-(44 fF to VDD). The rows still hold with margin. Wider column spacing or drain columns on li would
-trade area or resistance for part of it.
+44 fF of it to VDD, of which the p-well's junction is 13 fF and the met1 of the PMOS source's
+source columns about 12 fF. The rows still hold with margin (540 MHz at ss_hot against 300), so the
+layout is kept as drawn. Source columns on li alone would take back the 12 fF at the cost of their
+resistance, which the C-only extraction would not show.
 
 ## Layout: the R_F fault no longer reached the simulation
 Once the channel's benches simulated the extracted core, the R_F segment fault, which changed only

@@ -101,16 +101,23 @@ tt against 300).
 | layout fault | caught by LVS |
 
 In `signoff/preamp.toml` the core has its `layout` key, so every bench of the channel simulates
-the extracted core. At tt, `signoff sim signoff/preamp.toml ac --corner tt` gives the following.
+the extracted core. The channel's `ac` bench (`signoff sim signoff/preamp.toml ac --corner C`)
+gives the following, with the schematic's figures from the same command with `--schematic`.
 
-| Netlist of the core | zt | bw |
-|---|---|---|
-| schematic | 72.56 dBOhm | 703 MHz |
-| extracted | 72.56 dBOhm | 598 MHz |
+| Corner | zt, schematic | zt, extracted | bw, schematic | bw, extracted |
+|---|---|---|---|---|
+| tt | 72.56 dBOhm | 72.56 dBOhm | 703 MHz | 598 MHz |
+| ss_hot | 73.68 dBOhm | 73.67 dBOhm | 636 MHz | 540 MHz |
+| ss_cold | 73.28 dBOhm | 73.26 dBOhm | 721 MHz | 612 MHz |
+| ff_cold | 71.10 dBOhm | 71.10 dBOhm | 711 MHz | 623 MHz |
 
-The bandwidth falls by 15% because the extraction adds about 84 fF on TIA_OUT. Most of it is the
-coupling between the interleaved source and drain columns of the 44-finger PMOS source, and
-between the columns of the gain stage's NMOS (TIA_OUT to VDD 44 fF, the cascode node to VSS 21 fF).
+At tt the loop's least phase margin (`loop`) is 60.6 degrees extracted against 63.3 on the
+schematic, and the input-referred noise (`noise`) stays at 81.5 nA.
+
+The bandwidth falls by 15% because the extraction adds about 84 fF on TIA_OUT, while the
+transimpedance does not move. Of the 44 fF between TIA_OUT and VDD, 13 fF is the p-well's junction
+and about 12 fF is the met1 of the PMOS source's interleaved source columns (a copy with those
+columns on li alone extracted 33 fF). The cascode node carries 21 fF to VSS.
 
 ## Limits
 
