@@ -1,4 +1,5 @@
 # TIA core layout
+import os
 import sys
 
 import klayout.db as db
@@ -276,6 +277,7 @@ def main(path):
     d = Drawing("tia_core")
 
     # gain stage NMOS: input device and cascode, one dummy finger each side
+    print("gain stage")
     INPUT_W, INPUT_L, INPUT_NF = 120, 0.15, 24
     CASCODE_W, CASCODE_L, CASCODE_NF = 80, 0.15, 16
     m1 = mos(d, 0, 0, "nfet_01v8_lvt", INPUT_W, INPUT_L, INPUT_NF, dummies=1)
@@ -342,6 +344,7 @@ def main(path):
     d.box("met3", plate_x, pmos_ring[3] - 0.41, plate_x + 2.0, decap_y)
 
     # feedback resistor: D RF RF RF RF D, then the load: D RL D
+    print("resistors")
     RF_LENGTHS = (4.22, 4.22, 4.22, 4.22)
     RL_L = 6.0
     RES_PITCH = RES_WIDTH + 0.5
@@ -391,6 +394,7 @@ def main(path):
     d.box("met3", pmos_ring[2] - 0.41, ring_tap_y, pmos_ring[2], vdd_trunk)
 
     # AGC shunts in their own p-well over deep n-well, body on TIA_OUT
+    print("AGC shunts")
     SHUNT_W, SHUNT_L, SHUNT_NF = 12, 0.15, 4
     LOAD_SHUNT_W, LOAD_SHUNT_L, LOAD_SHUNT_NF = 6, 0.15, 2
     CLAMP_W, CLAMP_L = 4, 0.15
@@ -448,6 +452,7 @@ def main(path):
     d.pin("met3", "TIA_OUT", x - 0.3, out_trunk - 0.3, x + 0.3, out_trunk + 0.3)
 
     # injector: one PMOS well for the mirror, its cascodes, the bias and the enable logic
+    print("injector")
     UNIT_W, UNIT_L = 20, 4
     CASCODE_UNIT_W, CASCODE_UNIT_L = 20, 1
     BIAS_TOP_W, BIAS_TOP_L = 7, 4
@@ -665,9 +670,19 @@ def main(path):
     d.vertical("met4", x, vss_y, nmos_ring[1] + 0.41, width=0.8)
     d.pin("met4", "VSS", vss_x - 0.4, vss_y - 0.4, vss_x + 0.4, vss_y + 0.4)
 
-    d.layout.write(path)
-    print(f"wrote {path}")
+    # write under a temporary name, so a failed run leaves no half-written GDS
+    temporary = path + ".part"
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    d.layout.write(temporary, options)
+    os.replace(temporary, path)
+    box = d.cell.dbbox()
+    print(f"wrote {path}: {box.width():.1f} x {box.height():.1f} um")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tia_core.gds")
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/tia_core.gds"
+    folder = os.path.dirname(output) or "."
+    if not os.path.isdir(folder):
+        sys.exit(f"core: no folder for the GDS: {folder}")
+    main(output)

@@ -1,0 +1,60 @@
+"""Tests of the core's layout script"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = {"IN", "GATE", "TIA_OUT", "ITEST", "INJ_EN", "VCAS", "VCTL", "IBG", "IBI", "VDD", "VSS"}
+
+
+def draw(path):
+    return subprocess.run([sys.executable, str(ROOT / "layout" / "core.py"), str(path)],
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def test_every_port_is_labelled_on_a_pin_layer(tmp_path):
+    print("drawing the core")
+    gds = tmp_path / "tia_core.gds"
+    result = draw(gds)
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    assert top.name == "tia_core"
+    labels = {}
+    for datatype_layer in (68, 69, 70, 71):
+        index = layout.find_layer(datatype_layer, 16)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels[shape.text.string] = datatype_layer
+    print(f"labels: {sorted(labels)}")
+    assert set(labels) == PORTS
+    assert not list(tmp_path.glob("*.part"))
+
+
+def test_every_vertex_is_on_the_grid(tmp_path):
+    print("checking the 5 nm grid")
+    gds = tmp_path / "tia_core.gds"
+    assert draw(gds).returncode == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            box = shape.bbox()
+            assert all(value % 5 == 0 for value in (box.left, box.bottom, box.right, box.top)), shape
+
+
+def test_missing_folder_fails(tmp_path):
+    print("drawing into a folder that does not exist")
+    result = draw(tmp_path / "absent" / "tia_core.gds")
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "no folder" in result.stderr
+    assert not (tmp_path / "absent").exists()
