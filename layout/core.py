@@ -10,7 +10,7 @@ LAYERS = {
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
-    "npc": (95, 20), "rpm": (86, 20), "boundary": (235, 4),
+    "npc": (95, 20), "rpm": (86, 20),
 }
 PIN_LAYERS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 TEXT_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -238,13 +238,11 @@ def ring(d, x1, y1, x2, y2, kind, well=True, width=0.41):
         d.box("tap", sx1, sy1, sx2, sy2)
         d.box("li", sx1, sy1, sx2, sy2)
         d.box("met1", sx1, sy1, sx2, sy2)
+
+        # keep the side cuts off the corners, where the top and bottom sides have theirs
         inset = 0.12 if index < 2 else 0.3
-        if index < 2:
-            d.cuts("licon", sx1 + 0.12, sy1 + 0.12, sx2 - 0.12, sy2 - 0.12, 0.17, 0.17)
-            d.cuts("mcon", sx1 + 0.12, sy1 + 0.12, sx2 - 0.12, sy2 - 0.12, 0.17, 0.19)
-        else:
-            d.cuts("licon", sx1 + 0.12, sy1 + inset, sx2 - 0.12, sy2 - inset, 0.17, 0.17)
-            d.cuts("mcon", sx1 + 0.12, sy1 + inset, sx2 - 0.12, sy2 - inset, 0.17, 0.19)
+        d.cuts("licon", sx1 + 0.12, sy1 + inset, sx2 - 0.12, sy2 - inset, 0.17, 0.17)
+        d.cuts("mcon", sx1 + 0.12, sy1 + inset, sx2 - 0.12, sy2 - inset, 0.17, 0.19)
     d.box(implant, x1 - width - 0.125, y1 - width - 0.125, x2 + width + 0.125, y1 + 0.125)
     d.box(implant, x1 - width - 0.125, y2 - 0.125, x2 + width + 0.125, y2 + width + 0.125)
     d.box(implant, x1 - width - 0.125, y1, x1 + 0.125, y2)
