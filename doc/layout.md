@@ -125,5 +125,5 @@ columns on li alone extracted 33 fF). The cascode node carries 21 fF to VSS.
 
 Only capacitance is extracted, so the wiring's resistance is not simulated. Antenna and density
 rules are not run. The upper n-tap strip in the injector is tied on li alone. The transient
-benches (`agc`, `chan`, `chan_ovl`, `power`, `startup`) have not been run on the extracted core,
+benches (`agc`, `chan`, `chan_ovl`, `power`) have not been run on the extracted core,
 and the test read has been run on it at tt only.
