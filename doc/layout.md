@@ -114,7 +114,8 @@ gives the following, with the schematic's figures from the same command with `--
 At tt the loop's least phase margin (`loop`) is 60.6 degrees extracted against 63.3 on the
 schematic, and the input-referred noise (`noise`) stays at 81.5 nA. The test read (`testmode`, 30
 mismatch samples at tt) comes to 3.18% at three sigma, against 2.74% on the schematic. At ss_hot
-the phase margin is 53.0 degrees and at ff_cold 67.1 degrees, both extracted.
+the phase margin is 53.0 degrees and at ff_cold 67.1 degrees, both extracted. The power at tt
+(`power`) is 8.0 mW, as on the schematic.
 
 The bandwidth falls by 15% because the extraction adds about 84 fF on TIA_OUT, while the
 transimpedance does not move. Of the 44 fF between TIA_OUT and VDD, 13 fF is the p-well's junction
@@ -125,5 +126,5 @@ columns on li alone extracted 33 fF). The cascode node carries 21 fF to VSS.
 
 Only capacitance is extracted, so the wiring's resistance is not simulated. Antenna and density
 rules are not run. The upper n-tap strip in the injector is tied on li alone. The transient
-benches (`agc`, `chan`, `chan_ovl`, `power`) have not been run on the extracted core,
+benches (`agc`, `chan`, `chan_ovl`) have not been run on the extracted core,
 and the test read has been run on it at tt only.
