@@ -1,5 +1,5 @@
 * AGC integrator
-.subckt agc_int DET REF AGC_HOLD VCTL VDD VSS IBIAS
+.subckt agc_int DET REF AGC_HOLD IDLE VCTL VDD VSS IBIAS
 
 * bias: 20 uA in, two 20 uA tails
 xmin IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1
@@ -22,23 +22,38 @@ xmi2 right DET src2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 xrdeg src1 src2 VSS sky130_fd_pr__res_high_po w=0.69 l=30
 
 * loads and output mirrors, 1:1
-xml1 left left VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xml2 right right VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo1 VCTL left VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmo2 mirror right VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2 VCTL mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* L is 3 um so that the output's Vds, far from the diodes' Vds with VCTL near 1.4 V,
+* moves the balance of the two output currents by under 5 mV of input error
+xml1 left left VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
++ ad=3.48 as=6.96 pd=24.6 ps=49.2
+xml2 right right VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
++ ad=3.48 as=6.96 pd=24.6 ps=49.2
+xmo1 VCTL left VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
++ ad=3.48 as=6.96 pd=24.6 ps=49.2
+xmo2 mirror right VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
++ ad=3.48 as=6.96 pd=24.6 ps=49.2
+xmn1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1
++ ad=3.48 as=3.48 pd=24.6 ps=24.6
+xmn2 VCTL mirror VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1
++ ad=3.48 as=3.48 pd=24.6 ps=24.6
 
 * integrating capacitor, 8 pF
 xcint VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 
 * hold: clamp VCTL to VSS
 xmh VCTL AGC_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-up hold: ready rises once the gain stage replica (IDLE) has come down from
+* VDD, which needs both the bias and the cascode gate. Until then startup is high and
+* clamps VCTL, because the detector reads a TIA that is not biased yet as light.
+xmsense ready IDLE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrready ready VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xmip startup ready VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmiv startup ready VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpu VCTL startup VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

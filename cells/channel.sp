@@ -2,8 +2,8 @@
 .subckt channel IN GATE OUT TOUT ITEST INJ_EN AGC_HOLD VDD VSS
 xcore IN GATE tia_out ITEST INJ_EN vcas vctl ib_gain ib_inj VDD VSS tia_core
 xbias ib_gain ib_buf ib_det ib_int ib_inj vcas VDD VSS bias
-xdet tia_out det ref VDD VSS ib_det agc_det
-xint det ref AGC_HOLD vctl VDD VSS ib_int agc_int
+xdet tia_out det ref idle vcas ib_gain VDD VSS ib_det agc_det
+xint det ref AGC_HOLD idle vctl VDD VSS ib_int agc_int
 xbuf tia_out OUT ib_buf VDD VSS buf
 
 * test output for the wafer tester: 10 kOhm keeps the pad and the probe off OUT

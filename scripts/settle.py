@@ -53,6 +53,11 @@ def main():
     parser.add_argument("--swing-signal", default="v(out)", help="output column (default v(out))")
     parser.add_argument("--swing-target", help="peak-to-peak target in V over the final window")
     parser.add_argument("--swing-tolerance", default="25", help="allowed swing error in %% (default 25)")
+    parser.add_argument("--error", nargs=2, metavar=("PLUS", "MINUS"),
+                        help="two columns of the record whose difference must average near zero "
+                             "over the final window, for example the integrator's inputs")
+    parser.add_argument("--error-limit", default="5m",
+                        help="largest mean error in V over the final window (default 5m)")
     parser.add_argument("--figures", default="settle_us,overshoot_pct",
                         help="comma-separated figures to print (default settle_us,overshoot_pct)")
     args = parser.parse_args()
@@ -61,6 +66,7 @@ def main():
         onset = None if args.onset is None else number(args.onset)
         target = None if args.swing_target is None else number(args.swing_target)
         tolerance = number(args.swing_tolerance) / 100
+        error_limit = number(args.error_limit)
     except ValueError as error:
         parser.error(str(error))
     wanted = [name.strip() for name in args.figures.split(",") if name.strip()]
@@ -68,12 +74,28 @@ def main():
         parser.error("--figures takes settle_us and overshoot_pct")
     if (args.swing_record is None) != (target is None):
         parser.error("--swing-record and --swing-target go together")
+    if error_limit <= 0:
+        parser.error("--error-limit must be positive")
     if window <= 0 or not 0 < band < 1:
         parser.error("--window must be positive and --band between 0 and 100")
 
     def measure():
         table = read_table(args.record, scale="time")
         time, value = table.scale, table.column(args.signal).real
+
+        # refuse a loop that does not regulate
+        if args.error is not None:
+            tail = time >= time[-1] - window
+            if np.count_nonzero(tail) < 2:
+                raise MeasureError("fewer than two samples in the final window")
+            plus, minus = (table.column(name).real for name in args.error)
+            error = np.mean(plus[tail] - minus[tail])
+            progress("settle", f"mean {args.error[0]} - {args.error[1]} over the final window "
+                               f"{error * 1e3:.3g} mV")
+            if abs(error) > error_limit:
+                raise MeasureError(f"the loop does not regulate: mean error {error * 1e3:.3g} mV "
+                                   f"exceeds {error_limit * 1e3:.3g} mV")
+
         settling, overshoot, initial, final = settle(time, value, start, window, band)
         progress("settle", f"initial {initial:.5g}, final {final:.5g}, settles {settling * 1e6:.4g} us "
                            f"after {start:g} s, overshoot {overshoot:.3g}%")

@@ -89,6 +89,51 @@ def test_swing_guard(tmp_path, target, passes):
     assert bool(figures) == passes
 
 
+def write_columns(path, time, columns):
+    names = " ".join(columns)
+    with open(path, "w") as stream:
+        stream.write(f" time {names}\n")
+        for row in zip(time, *columns.values()):
+            stream.write(" " + " ".join(f"{value:.10e}" for value in row) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("offset, passes", [(0.002, True), (-0.002, True), (0.008, False),
+                                            (-0.125, False)])
+def test_error_guard(tmp_path, offset, passes):
+    print(f"integrator inputs {1000 * offset:+g} mV apart on average, with a 20 mV sawtooth")
+    time, value = pwl([(0, 0), (1e-6, 0), (1.5e-6, 1.0), (5e-6, 1.0)])
+    ripple = 0.02 * ((time * 1e8) % 1.0 - 0.5)
+    path = write_columns(tmp_path / "vctl.txt", time,
+                         {"v(vctl)": value, "v(det)": 0.9 + offset + ripple, "v(ref)": 0.9 + 0 * time})
+    code, figures, message = measure(path, "--start", "1u", "--error", "v(det)", "v(ref)")
+    assert (code == 0) == passes
+    assert bool(figures) == passes
+    if not passes:
+        assert "does not regulate" in message
+    code, figures, _ = measure(path, "--start", "1u", "--error", "v(ref)", "v(det)")
+    assert (code == 0) == passes
+
+
+def test_error_guard_limit(tmp_path):
+    print("8 mV of error against limits of 5 and 10 mV")
+    time, value = pwl([(0, 0), (1e-6, 0), (1.5e-6, 1.0), (5e-6, 1.0)])
+    path = write_columns(tmp_path / "vctl.txt", time,
+                         {"v(vctl)": value, "v(det)": 0.908 + 0 * time, "v(ref)": 0.9 + 0 * time})
+    code, _, _ = measure(path, "--start", "1u", "--error", "v(det)", "v(ref)", "--error-limit", "10m")
+    assert code == 0
+    code, _, _ = measure(path, "--start", "1u", "--error", "v(det)", "v(ref)", "--error-limit", "5m")
+    assert code != 0
+
+
+def test_error_guard_missing_column(tmp_path):
+    print("error columns absent from the record")
+    time, value = pwl([(0, 0), (1e-6, 0), (1.5e-6, 1.0), (5e-6, 1.0)])
+    path = write(tmp_path / "vctl.txt", time, value)
+    code, figures, message = measure(path, "--start", "1u", "--error", "v(det)", "v(ref)")
+    assert code != 0 and not figures and "no column" in message
+
+
 def test_figure_choice(tmp_path):
     print("settle_us alone")
     time, value = pwl([(0, 0), (1e-6, 0), (1.5e-6, 1.0), (5e-6, 1.0)])
