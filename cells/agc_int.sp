@@ -22,8 +22,8 @@ xmi2 right DET src2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 xrdeg src1 src2 VSS sky130_fd_pr__res_high_po w=0.69 l=30
 
 * loads and output mirrors, 1:1
-* L is 3 um so that the output's Vds, far from the diodes' Vds with VCTL near 1.4 V,
-* moves the balance of the two output currents by under 5 mV of input error
+* L is 3 um so that the PMOS output's Vsd, far from its diode's with VCTL near 1.4 V,
+* moves the balance of the two output currents by little
 xml1 left left VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
 + ad=3.48 as=6.96 pd=24.6 ps=49.2
 xml2 right right VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
@@ -32,10 +32,17 @@ xmo1 VCTL left VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
 + ad=3.48 as=6.96 pd=24.6 ps=49.2
 xmo2 mirror right VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
 + ad=3.48 as=6.96 pd=24.6 ps=49.2
-xmn1 mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1
-+ ad=3.48 as=3.48 pd=24.6 ps=24.6
-xmn2 VCTL mirror VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 nf=1
-+ ad=3.48 as=3.48 pd=24.6 ps=24.6
+
+* cascoded NMOS mirror, gates on nbias: both lower devices sit at the same Vds
+* whatever VCTL, which keeps the integrator's balance within a few mV of DET = REF
+xmc1 mirror nbias lower1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2
++ ad=1.74 as=3.48 pd=12.6 ps=25.2
+xmn1 lower1 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=2
++ ad=3.48 as=6.96 pd=24.6 ps=49.2
+xmc2 VCTL nbias lower2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2
++ ad=1.74 as=3.48 pd=12.6 ps=25.2
+xmn2 lower2 mirror VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=3 nf=2
++ ad=3.48 as=6.96 pd=24.6 ps=49.2
 
 * integrating capacitor, 8 pF
 xcint VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=63 l=63
