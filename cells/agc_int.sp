@@ -22,16 +22,17 @@ xmi2 right DET src2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 xrdeg src1 src2 VSS sky130_fd_pr__res_high_po w=0.69 l=30
 
 * loads and output mirrors, 1:1
-* L is 3 um so that the PMOS output's Vsd, far from its diode's with VCTL near 1.4 V,
-* moves the balance of the two output currents by little
-xml1 left left VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
-+ ad=3.48 as=6.96 pd=24.6 ps=49.2
-xml2 right right VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
-+ ad=3.48 as=6.96 pd=24.6 ps=49.2
-xmo1 VCTL left VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
-+ ad=3.48 as=6.96 pd=24.6 ps=49.2
-xmo2 mirror right VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2
-+ ad=3.48 as=6.96 pd=24.6 ps=49.2
+* Low-threshold devices keep the input pair's drains near VDD less 0.9 V, because a
+* pfet_01v8 load left them 35 mV above their sources at ss, -40 C. L is 4 um so that
+* the output's Vsd, far from its diode's, moves the balance of the two currents by little
+xml1 left left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2
++ ad=4.64 as=9.28 pd=32.58 ps=65.16
+xml2 right right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2
++ ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmo1 VCTL left VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2
++ ad=4.64 as=9.28 pd=32.58 ps=65.16
+xmo2 mirror right VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=4 nf=2
++ ad=4.64 as=9.28 pd=32.58 ps=65.16
 
 * cascoded NMOS mirror, gates on nbias: both lower devices sit at the same Vds
 * whatever VCTL, which keeps the integrator's balance within a few mV of DET = REF

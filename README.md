@@ -101,11 +101,11 @@ are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
 |---|---|---|
 | `tia_gain` | `cells/tia_gain.sp` | `nfet_01v8_lvt` input device (120 um), `nfet_01v8` cascode, 1.7 kOhm load with a 2.2 mA PMOS current source |
 | `tia_rf` | `cells/tia_rf.sp` | four equal `res_high_po` segments, 5 kOhm |
-| `agc_shunt` | `cells/agc_shunt.sp` | feedback shunt and load shunt (`nfet_01v8_lvt`, body on TIA_OUT in deep n-well), overload clamp |
+| `agc_shunt` | `cells/agc_shunt.sp` | feedback shunt and load shunt (`nfet_03v3_nvt`, native on the substrate), overload clamp (`nfet_01v8_lvt` in deep n-well) |
 | `inj` | `cells/inj.sp` | cascoded `pfet_01v8_lvt` 10:1 mirror, L = 4 um units, enable |
 | `tia_core` | `cells/tia_core.sp` | the level to be drawn: gain stage, feedback resistor, shunts, injector |
-| `agc_det` | `cells/agc_det.sp` | negative-peak detector against a replica of the idle TIA_OUT level, 70 mV threshold |
-| `agc_int` | `cells/agc_int.sp` | degenerated-pair integrator on 8 pF, hold switch |
+| `agc_det` | `cells/agc_det.sp` | negative-peak detector against a 1/24 replica of the whole gain stage (IDLE), threshold for an onset near 45 uA at tt |
+| `agc_int` | `cells/agc_int.sp` | degenerated-pair integrator on 8 pF with a cascoded output mirror, hold switch, power-up hold released by IDLE |
 | `bias` | `cells/bias.sp` | cascoded beta multiplier with start-up, five 20 uA outputs and VCAS |
 | `buf` | `cells/buf.sp` | `pfet_01v8_lvt` source follower in its own n-well, 1.5 mA |
 | `channel` | `cells/channel.sp` | all of the above, with the input device's gate as its own port (GATE) |

@@ -61,13 +61,77 @@ With a 2 um load shunt against the 12 um feedback shunt, the loop gain rose from
 shunt lowered A0. The phase margin fell to 36 degrees. The load shunt is now 6 um, and the least
 margin over the AGC range is 63 degrees at tt.
 
-## THD of the regulated output (open)
-The THD row is not met. Attempt 1: 2 um load shunt, 100 mV threshold, 4.4% at tt with 36 degrees of
-phase margin. Attempt 2: 8 um load shunt, 6.7% at tt. Attempt 3: 6 um load shunt and a 70 mV
-threshold, 3.6% at tt but 5.3 to 6.4% at the slow and fast corners, where the detector reads the
-100 MHz peak short and the AGC regulates up to 0.30 V pp. The load shunt works in saturation, and
-its current follows TIA_OUT's swing, so a larger load shunt buys phase margin with distortion. A
-triode load shunt, or a detector that holds the 100 MHz peak better, are the next steps.
+## THD of the regulated output
+The first cut missed the THD row at three corners (3.6% at tt to 6.4% at ss, -40 C). Three resizes
+of the same shunts are recorded here: a 2 um load shunt with a 100 mV threshold gave 4.4% at tt
+with 36 degrees of phase margin, an 8 um load shunt gave 6.7% at tt, and a 6 um load shunt with a
+70 mV threshold gave 3.6% at tt but 5.3 to 6.4% at the slow and fast corners.
+
+The split by device came from `agc` runs with one shunt at a time replaced by a `res_high_po`
+resistor of its settled value (V/I at the settled operating point, 1 mA DC and VCTL forced). The
+harmonics are those of OUT over the last four periods.
+
+| Design | Run | Corner | THD | H2 | H3 |
+|---|---|---|---|---|---|
+| first cut (lvt, 12 and 6 um) | both shunts | ss_cold | 6.35% | 5.95% | 1.76% |
+| first cut | feedback shunt as 264 Ohm | ss_cold | 7.30% | 6.85% | 2.50% |
+| lvt 24 and 12 um, floating feedback gate | both shunts | tt | 7.6% | 7.37% | 3.88% |
+| lvt 24 and 12 um, floating feedback gate | feedback shunt as 277 Ohm | tt | 11.6% | 11.43% | 2.03% |
+| lvt 30 um, native 10 um load | both shunts | tt | 32.2% | | |
+
+With the feedback shunt made linear the THD rose, so the feedback shunt was not the main source of
+H2. Its H2 has the opposite sign to that of the load shunt and cancels part of it. The run with the
+load shunt as a resistor stalled at ss, -40 C (more than 10 minutes of CPU for 3 us) and was
+stopped, and a second attempt on the 24 um design was stopped for the same reason.
+
+The node waveforms of the last run in the table show the cause. IN swung 182 mV pp against
+310 mV pp on TIA_OUT, so the open-loop gain of the stage had fallen to about 1.7 and the input
+device itself distorted. Both shunts share one VCTL and one source (TIA_OUT), so they share one
+overdrive. A wide `nfet_01v8_lvt` feedback shunt settles at a low VCTL, where that overdrive is
+small against the swing, and a native load shunt beside it takes most of the gain down. The fix
+is a change of device. Both shunts are now `nfet_03v3_nvt` (20 um and 10 um, L = 0.5 um), whose
+threshold near 0 V leaves an overdrive of about 0.5 V with VCTL near 1.1 V. THD is now 2.5 to
+3.9% at tt, ss_hot and ff_cold.
+
+## Floating gate on the feedback shunt
+The feedback shunt's gate was fed from VCTL through 250 kOhm and otherwise held by its own Cgs and
+Cgd, so that above about 16 MHz it moved with the midpoint of IN and TIA_OUT and cancelled the
+square term of the triode current. THD at tt rose to 7.6% instead (the split above), and `loop`
+refused the state at 100 uA of DC light, because the closed-loop response peaked 4.4 dB above its
+10 MHz value. The shunt then conducts differently below and above the gate's corner, which puts a
+step into the response inside the data band. The gate is tied to VCTL again.
+
+## AGC pinned at the integrator's ceiling
+The 12 um feedback shunt could not reach the resistance that 2 mA pp needs, so VCTL sat 95 mV
+under VDD with DET - REF at -125 mV (ss_hot) and -42 mV (tt), and the settling figures timed a slew
+into the ceiling. A 24 um `nfet_01v8_lvt` shunt then regulated at 1.40 V at tt but left the
+integrator balanced at DET - REF = -21.9 mV, because its output mirror's Vds was far from that of
+its diodes. With L = 3 um in the mirror the error was -8.6 mV. The NMOS side of the mirror is now
+cascoded, the PMOS side is L = 4 um, and `scripts/settle.py` gives no figure unless the mean of
+DET - REF over the final window is within 5 mV. The bench reads the ceiling from a copy of
+`agc_int` driven with about 0.1 V of error.
+
+## Integrator input pair out of saturation at ss, -40 C
+With the integrator's loads made `pfet_01v8` of L = 3 um, their Vsg at ss, -40 C was 1.35 V, and
+the input pair's drains sat 35 mV above its sources. The integrator's gain fell to about 6 uS and
+the loop was still 15.7 mV from balance at 3 us. The loads and output mirror are now
+`pfet_01v8_lvt` of L = 4 um.
+
+## AGC onset set by the bias alone
+The first detector's replica of the input device carried only its bias current, while the input
+device also carries the load resistor's current. The AGC onset (DC photocurrent at DET = REF with
+the AGC held) then ran from 18.6 uA at ss, -40 C to 39 uA at ff, -40 C, and with mismatch the AGC
+engaged with no light in some samples. The replica is now the whole gain stage at 1/24 (input
+device, cascode, current source and load), and the threshold resistor sets the onset near 47 uA
+at tt. The `onset` bench holds the AGC, sweeps DC light, and reads the onset and the photocurrent
+at which the gain to OUT has fallen by 10%.
+
+## AGC wound up at power-up
+While the bias started at ss, -40 C, TIA_OUT sat at VDD from 1.0 to 2.5 us, the detector read that
+as light, and VCTL wound up to 1.24 V at 3 us and was still 0.90 V at 4.8 us. An unbiased replica
+sits near VDD just as TIA_OUT does, so `agc_int` now clamps VCTL until IDLE has come down from VDD.
+The `powerup` bench ramps the supply in 1 us with no light and compares VCTL at 3.9 to 4 us with
+its level at 7.8 to 8 us.
 
 ## Channel bench measured before the bias had started
 The first `chan` bench started its PRBS7 at 2 us, 1 us after the supply ramp. At ss, -40 C the bias
