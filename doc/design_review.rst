@@ -18,18 +18,16 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - high
      - A 2 mA pp overload from idle drives TIA_OUT to its floor. A detector that compares the
        negative peak with TIA_OUT's own mean then reads almost nothing, and the AGC locks out.
-     - ``agc_det`` compares the negative peak with a replica of the idle TIA_OUT level (an input
-       device at 1/60 of the width and current, gate tied to drain), so a saturated TIA reads as
-       a full-size peak.
+     - ``agc_det`` compares the negative peak with a replica of the idle TIA_OUT level (the whole
+       gain stage at 1/24, see D3), so a saturated TIA reads as a full-size peak.
      - ``agc`` at every corner; ``scripts/settle.py`` gives no figure unless VCTL passes the
        shunt onset and the final OUT swing is within 25% of its target.
    * - R2
      - high
      - With its body on VSS the feedback shunt has almost no overdrive at ss, -40 C, so the AGC
        cannot reach its range and the triode shunt distorts.
-     - The shunts are ``nfet_01v8_lvt`` with their body on TIA_OUT, in a p-well in deep n-well.
-       The feedback shunt is narrow (12 um), so the AGC settles at a high VCTL where the
-       overdrive is large against the swing across it. VCTL reaches VDD less a PMOS Vds.
+     - The shunts are native ``nfet_03v3_nvt`` devices (see D2), whose threshold near 0 V leaves
+       a large overdrive at every corner with VCTL well under its ceiling.
      - ``agc`` (row agc_thd) at every corner; ``loop`` at full AGC.
    * - R3
      - high
@@ -109,3 +107,40 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        analog pad. Every bench carries the pad; ``testmode`` reads TOUT through the tester's
        voltmeter (100 MOhm, 20 pF).
      - Every bench; ``testmode`` (row test_read).
+   * - D1
+     - high
+     - ``agc``: VCTL settled 95 mV under VDD (the integrator's ceiling) with DET - REF still
+       -125 mV at ss_hot, so the loop did not regulate and settling timed a slew.
+     - Native shunts regulate with VCTL 0.2 V or more under the ceiling. The integrator's NMOS
+       output mirror is cascoded and its PMOS side is low-threshold with L = 4 um, so it
+       balances within 5 mV of DET = REF. A copy of ``agc_int`` in the bench reads the ceiling.
+     - ``agc`` (row agc_headroom) at every corner; ``scripts/settle.py --error`` gives no figure
+       unless the mean DET - REF over the final window is within 5 mV; ``tests/test_settle.py``.
+   * - D2
+     - high
+     - agc_thd 5.3 to 6.4% at three corners, after three resizes of the same devices.
+     - A split with each shunt replaced by a resistor showed that the feedback shunt was not the
+       main source of H2, and that wide low-threshold shunts sharing one small overdrive let the
+       load shunt take the stage's gain down until the input device distorted. Both shunts are
+       now ``nfet_03v3_nvt`` (20 um and 8 um, L = 0.5 um).
+     - ``agc`` (row agc_thd) at every corner; ``loop`` (row pm); ``ac`` (rows bw, zt).
+   * - D3
+     - high
+     - The AGC onset ran from 18.6 uA at ss_cold to 39 uA at ff_cold, because the replica carried
+       only its bias, and with mismatch the AGC engaged with no light.
+     - The replica is the whole gain stage at 1/24 (input device, cascode, current source and
+       load), and a larger threshold resistor puts the onset near 47 uA at tt.
+     - ``onset`` (rows agc_onset, agc_onset_margin), 30 mismatch samples at every corner.
+   * - D4
+     - high
+     - ``chan`` at ss_cold: VCTL wound up to 1.24 V while the bias started and was still 0.90 V at
+       4.8 us, so row func was read while the AGC released.
+     - ``agc_int`` clamps VCTL until the replica's output (IDLE) has come down from VDD, which
+       needs both the bias and the cascode gate.
+     - ``powerup`` (row agc_powerup), 30 mismatch samples at every corner; ``chan`` (row func).
+   * - D5
+     - high
+     - ``agc``: IN reached 1.845 V at ss_hot (VDD 1.71 V) while the AGC acquired, which
+       forward-biases the photodiode and the pad's ESD diode.
+     - A wider overload clamp (8 um) and the stronger native shunts keep IN well under VDD.
+     - ``agc`` (row agc_in_headroom) at every corner.
