@@ -19,14 +19,18 @@ injector's own block check; the README's table gives each row's worst value and 
 ## Normal operation
 
 With TEST_EN low (`preamp`) the injector is off and the AGC is free. For small signals the AGC is
-idle (VCTL at VSS), and the channel has its full transimpedance of about 4.2 kOhm at tt. The AGC
-begins to act once the negative peak of TIA_OUT lies more than about 70 mV (detected) below its
-idle level. For a 2 mA pp input at 100 MHz it regulates OUT to about 0.25 V pp within 0.8 us, with
-no overshoot of VCTL. During that acquisition the TIA is overloaded, and IN rises to about 1.67 V
-at tt before the AGC takes hold. The overload clamp in `agc_shunt` limits that rise.
+idle (VCTL near VSS), and the channel has its full transimpedance of about 4.2 kOhm at tt. The
+detector compares the negative peak of TIA_OUT with a replica of the whole gain stage, so the AGC
+begins to act at a DC photocurrent of about 47 uA at tt (the `onset` bench), above 1.5 times the
+20 uA pp of the sensitivity case and below the photocurrent at which the full-gain TIA leaves its
+linear range. For a 2 mA pp input at 100 MHz the AGC regulates OUT to 0.25 to 0.30 V pp within
+1 us, with no overshoot of VCTL, and VCTL settles 0.35 V or more below its ceiling. During that
+acquisition IN stays at least 0.28 V below VDD, so the photodiode stays reverse biased and the
+pad's ESD diodes stay off.
 
 The bias starts by itself from supply ramps of 1 us and 100 us, and settles within 2 us of the end
-of the ramp at every corner.
+of the ramp at every corner. The AGC is held idle until the gain stage has its bias, so VCTL is at
+its idle level before the supply ramp's first data can arrive.
 
 ## Test mode for wafer sort
 
@@ -50,6 +54,6 @@ the same die, at mean plus three standard deviations over mismatch. The step mov
 
 ## Known limits of this version
 
-The THD at OUT with the AGC settled on 2 mA pp at 100 MHz exceeds the specification's 5% at three
-of the four corners. The core is not drawn yet, the sequencer and the Python model are not built,
+The THD at OUT with the AGC settled on 2 mA pp at 100 MHz is 2.1% at tt and reaches 4.3% at ss,
+-40 C, within the specification's 5%. The core is not drawn yet, the sequencer and the Python model are not built,
 and `signoff/pending` lists every open row.
