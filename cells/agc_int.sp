@@ -59,9 +59,14 @@ xmh VCTL AGC_HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 xmsense ready IDLE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrready ready VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
-xmip startup ready VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
+
+* Delay the release by about 0.5 us, because TIA_OUT undershoots its idle level as
+* the stage comes up, and the detector holds that dip as a peak
+xrdelay ready delayed VSS sky130_fd_pr__res_high_po w=0.35 l=300
+xcdelay delayed VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xmip startup delayed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmiv startup ready VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
+xmiv startup delayed VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpu VCTL startup VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
