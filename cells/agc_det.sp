@@ -36,7 +36,8 @@ xmfp VSS TIA_OUT peak peak sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2
 xcpk peak VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * Set the threshold with 1 uA across this resistor, which lifts DET above the peak.
-* It sets the AGC onset (DC photocurrent at DET = REF) near 40 uA, and the 100 MHz
-* swing at which the AGC regulates
-xrth DET peak VSS sky130_fd_pr__res_high_po w=0.35 l=150
+* It puts the AGC onset (DC photocurrent at DET = REF) near 50 uA at tt and 38 uA
+* at ss, -40 C, which keeps every mismatch sample above 30 uA, and it also sets the
+* 100 MHz swing at which the AGC regulates
+xrth DET peak VSS sky130_fd_pr__res_high_po w=0.35 l=165
 .ends

@@ -136,7 +136,8 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - ``chan`` at ss_cold: VCTL wound up to 1.24 V while the bias started and was still 0.90 V at
        4.8 us, so row func was read while the AGC released.
      - ``agc_int`` clamps VCTL until the replica's output (IDLE) has come down from VDD, which
-       needs both the bias and the cascode gate.
+       needs both the bias and the cascode gate, and for about 0.5 us after that, while
+       TIA_OUT settles.
      - ``powerup`` (row agc_powerup), 30 mismatch samples at every corner; ``chan`` (row func).
    * - D5
      - high

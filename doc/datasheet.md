@@ -29,8 +29,8 @@ acquisition IN stays at least 0.28 V below VDD, so the photodiode stays reverse 
 pad's ESD diodes stay off.
 
 The bias starts by itself from supply ramps of 1 us and 100 us, and settles within 2 us of the end
-of the ramp at every corner. The AGC is held idle until the gain stage has its bias, so VCTL is at
-its idle level before the supply ramp's first data can arrive.
+of the ramp at every corner. The AGC is held idle until about 0.5 us after the gain stage has its
+bias, so VCTL stays at its idle level through the start-up.
 
 ## Test mode for wafer sort
 

@@ -133,7 +133,11 @@ While the bias started at ss, -40 C, TIA_OUT sat at VDD from 1.0 to 2.5 us, the 
 as light, and VCTL wound up to 1.24 V at 3 us and was still 0.90 V at 4.8 us. An unbiased replica
 sits near VDD just as TIA_OUT does, so `agc_int` now clamps VCTL until IDLE has come down from VDD.
 The `powerup` bench ramps the supply in 1 us with no light and compares VCTL at 3.9 to 4 us with
-its level at 7.8 to 8 us.
+its level at 7.8 to 8 us. With the clamp released as soon as IDLE fell, VCTL still rose to 0.63 V
+at 1.45 us (tt) and to 1.14 V at 3.0 us (ss, -40 C), because TIA_OUT undershoots its idle level as
+the stage comes up and the detector holds that dip as a peak. It was back at its idle level by
+4 us, so the row passed and hid it. The release now waits about 0.5 us more (280 kOhm and 2 pF),
+and VCTL no longer leaves its idle level at any corner.
 
 ## Channel bench measured before the bias had started
 The first `chan` bench started its PRBS7 at 2 us, 1 us after the supply ramp. At ss, -40 C the bias
