@@ -23,8 +23,8 @@ idle (VCTL near VSS), and the channel has its full transimpedance of about 4.2 k
 detector compares the negative peak of TIA_OUT with a replica of the whole gain stage, so the AGC
 begins to act at a DC photocurrent of about 47 uA at tt (the `onset` bench), above 1.5 times the
 20 uA pp of the sensitivity case and below the photocurrent at which the full-gain TIA leaves its
-linear range. For a 2 mA pp input at 100 MHz the AGC regulates OUT to 0.25 to 0.30 V pp within
-1 us, with no overshoot of VCTL, and VCTL settles 0.35 V or more below its ceiling. During that
+linear range. For a 2 mA pp input at 100 MHz the AGC regulates OUT to 0.27 to 0.32 V pp within
+1 us, with no overshoot of VCTL, and VCTL settles 0.4 V or more below its ceiling. During that
 acquisition IN stays at least 0.28 V below VDD, so the photodiode stays reverse biased and the
 pad's ESD diodes stay off.
 
@@ -54,6 +54,6 @@ the same die, at mean plus three standard deviations over mismatch. The step mov
 
 ## Known limits of this version
 
-The THD at OUT with the AGC settled on 2 mA pp at 100 MHz is 2.1% at tt and reaches 4.3% at ss,
+The THD at OUT with the AGC settled on 2 mA pp at 100 MHz is 2.1% at tt and reaches 4.0% at ss,
 -40 C, within the specification's 5%. The core is not drawn yet, the sequencer and the Python model are not built,
 and `signoff/pending` lists every open row.

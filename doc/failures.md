@@ -91,9 +91,11 @@ overdrive. A wide `nfet_01v8_lvt` feedback shunt settles at a low VCTL, where th
 small against the swing, and a native load shunt beside it takes most of the gain down. The fix
 is a change of device. Both shunts are now `nfet_03v3_nvt` (20 um and 10 um, L = 0.5 um), whose
 threshold near 0 V leaves an overdrive of about 0.5 V with VCTL near 1.1 V. With 10 um fingers
-(20 and 10 um) the THD was 3.0% at tt and 5.1% at ss, -40 C. With 4 um fingers (20 and 8 um) it is
-2.1% at tt, 2.1% at ss_hot, 4.3% at ss_cold and 3.1% at ff_cold, and the least phase margin over
-the AGC range is 52.7 degrees (ss_hot).
+(20 and 10 um) the THD was 3.0% at tt and 5.1% at ss, -40 C. With 4 um fingers (20 and 8 um) it was
+2.1% at tt, 2.1% at ss_hot, 4.3% at ss_cold and 3.1% at ff_cold. With the threshold raised for the
+onset (see below) it is 2.1% at tt, 2.3% at ss_hot, 4.0% at ss_cold and 2.2% at ff_cold, and the
+least phase margin over the AGC range is 52.7 degrees (ss_hot). The aim of 3% is not reached at
+ss, -40 C, where H2 is still the largest harmonic.
 
 ## Floating gate on the feedback shunt
 The feedback shunt's gate was fed from VCTL through 250 kOhm and otherwise held by its own Cgs and
