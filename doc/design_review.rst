@@ -129,7 +129,7 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - The AGC onset ran from 18.6 uA at ss_cold to 39 uA at ff_cold, because the replica carried
        only its bias, and with mismatch the AGC engaged with no light.
      - The replica is the whole gain stage at 1/24 (input device, cascode, current source and
-       load), and a larger threshold resistor puts the onset near 47 uA at tt.
+       load), and a larger threshold resistor puts the onset near 52 uA at tt.
      - ``onset`` (rows agc_onset, agc_onset_margin), 30 mismatch samples at every corner.
    * - D4
      - high

@@ -104,7 +104,7 @@ are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
 | `agc_shunt` | `cells/agc_shunt.sp` | feedback shunt and load shunt (`nfet_03v3_nvt`, native on the substrate), overload clamp (`nfet_01v8_lvt` in deep n-well) |
 | `inj` | `cells/inj.sp` | cascoded `pfet_01v8_lvt` 10:1 mirror, L = 4 um units, enable |
 | `tia_core` | `cells/tia_core.sp` | the level to be drawn: gain stage, feedback resistor, shunts, injector |
-| `agc_det` | `cells/agc_det.sp` | negative-peak detector against a 1/24 replica of the whole gain stage (IDLE), threshold for an onset near 45 uA at tt |
+| `agc_det` | `cells/agc_det.sp` | negative-peak detector against a 1/24 replica of the whole gain stage (IDLE), threshold for an onset near 52 uA at tt |
 | `agc_int` | `cells/agc_int.sp` | degenerated-pair integrator on 8 pF with a cascoded output mirror, hold switch, power-up hold released by IDLE |
 | `bias` | `cells/bias.sp` | cascoded beta multiplier with start-up, five 20 uA outputs and VCAS |
 | `buf` | `cells/buf.sp` | `pfet_01v8_lvt` source follower in its own n-well, 1.5 mA |

@@ -21,7 +21,7 @@ injector's own block check; the README's table gives each row's worst value and 
 With TEST_EN low (`preamp`) the injector is off and the AGC is free. For small signals the AGC is
 idle (VCTL near VSS), and the channel has its full transimpedance of about 4.2 kOhm at tt. The
 detector compares the negative peak of TIA_OUT with a replica of the whole gain stage, so the AGC
-begins to act at a DC photocurrent of about 47 uA at tt (the `onset` bench), above 1.5 times the
+begins to act at a DC photocurrent of about 52 uA at tt (the `onset` bench), above 1.5 times the
 20 uA pp of the sensitivity case and below the photocurrent at which the full-gain TIA leaves its
 linear range. For a 2 mA pp input at 100 MHz the AGC regulates OUT to 0.27 to 0.32 V pp within
 1 us, with no overshoot of VCTL, and VCTL settles 0.4 V or more below its ceiling. During that
