@@ -12,7 +12,7 @@ xpd photo pd_anode k photodiode
 xpadin in pd_anode vdd 0 pad_analog
 xpadit itest itest_pad vdd 0 pad_analog
 xpadto tout tout_pad vdd 0 pad_analog
-xload out vddl 0 li_load
+xload out outref vddl 0 li_load
 vinj inj_drive 0 0
 rinj inj_drive inj_en 1k
 vhold hold_drive 0 0
@@ -22,7 +22,7 @@ rhold hold_drive agc_hold 1k
 * opens the feedback resistor and both shunts together
 vprobe in gate dc 0 ac 1
 iprobe 0 in dc 0 ac 0
-xdut in gate out tout itest inj_en agc_hold vdd 0 channel
+xdut in gate out outref tout itest inj_en agc_hold vdd 0 channel
 
 * AGC states from DC photocurrent, with the AGC loop closed
 iph k photo dc 0

@@ -1,6 +1,6 @@
 * Preamplifier IP top
-.subckt preamp IN OUT TOUT ITEST TEST_EN VDD VSS
-xana IN OUT TOUT ITEST inj_en agc_hold VDD VSS preamp_ana
+.subckt preamp IN OUT OUTREF TOUT ITEST TEST_EN VDD VSS
+xana IN OUT OUTREF TOUT ITEST inj_en agc_hold VDD VSS preamp_ana
 
 * TEST_EN to the injector and the AGC hold through two inverters each
 xi1 TEST_EN VSS VSS VDD VDD test_n sky130_fd_sc_hd__inv_2

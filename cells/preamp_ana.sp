@@ -1,4 +1,4 @@
 * Preamplifier analog top
-.subckt preamp_ana IN OUT TOUT ITEST INJ_EN AGC_HOLD VDD VSS
-xchannel IN IN OUT TOUT ITEST INJ_EN AGC_HOLD VDD VSS channel
+.subckt preamp_ana IN OUT OUTREF TOUT ITEST INJ_EN AGC_HOLD VDD VSS
+xchannel IN IN OUT OUTREF TOUT ITEST INJ_EN AGC_HOLD VDD VSS channel
 .ends

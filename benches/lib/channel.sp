@@ -11,11 +11,11 @@ xpd photo pd_anode k photodiode
 xpadin in pd_anode vdd 0 pad_analog
 
 * channel
-xdut in out tout itest inj_en agc_hold vdd 0 preamp_ana
+xdut in out outref tout itest inj_en agc_hold vdd 0 preamp_ana
 
 * ITEST and TOUT pads
 xpadit itest itest_pad vdd 0 pad_analog
 xpadto tout tout_pad vdd 0 pad_analog
 
 * limiting amplifier's input stage
-xload out vddl 0 li_load
+xload out outref vddl 0 li_load

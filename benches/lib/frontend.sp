@@ -23,7 +23,7 @@ Ccore CORE VSSIO 181.5f
 .ends pad_analog
 
 * limiting amplifier input stage, own supply VDDL
-.subckt li_load INP VDDL VSS
+.subckt li_load INP INN VDDL VSS
 
 * tail bias, 100 uA mirrored 1:10
 xrref VDDL nref VSS sky130_fd_pr__res_high_po w=0.69 l=17.5
@@ -32,17 +32,13 @@ xmtail tail nref VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=8
 
 * input pair and 400 Ohm loads
 xm1 outn INP tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm2 outp ref tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm2 outp INN tail VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrl1 VDDL outn VSS sky130_fd_pr__res_high_po w=2.85 l=2.5
 xrl2 VDDL outp VSS sky130_fd_pr__res_high_po w=2.85 l=2.5
 
-* reference input near 1.3 V, the level of OUT at tt
-xrtop VDDL ref VSS sky130_fd_pr__res_high_po w=0.69 l=20
-xrbot ref VSS VSS sky130_fd_pr__res_high_po w=0.69 l=53
-xcref ref VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 * wiring to the stage
 Cwire INP VSS 30f
+Cwire_ref INN VSS 30f
 .ends li_load
 
 * tester forced current, 100 uA out of PIN
