@@ -41,8 +41,12 @@ def align(time, value, start, rate):
     return centre, polarity, strength
 
 
-def eye(time, value, start, rate):
-    """Inner and outer eye height at the best phase, in the signal's own polarity."""
+def eye(time, value, start, rate, threshold=None):
+    """Inner and outer eye height at the best phase, in the signal's own polarity.
+
+    With a threshold, the best phase is the one that opens the eye most about that fixed
+    level, and found["centred"] is twice the smaller margin of the ones and zeros to it.
+    """
     interval = 1.0 / rate
     centre, polarity, strength = align(time, value, start, rate)
 
@@ -61,12 +65,17 @@ def eye(time, value, start, rate):
         ones, zeros = sample[bits == 1], sample[bits == 0]
         inner = ones.min() - zeros.max()
         outer = ones.max() - zeros.min()
-        if best is None or inner > best[0]:
-            best = (inner, outer, offset)
-    inner, outer, offset = best
+        centred = None
+        if threshold is not None:
+            level = polarity * threshold
+            centred = 2.0 * min(ones.min() - level, level - zeros.max())
+        score = inner if centred is None else centred
+        if best is None or score > best[0]:
+            best = (score, inner, outer, centred, offset)
+    _, inner, outer, centred, offset = best
     delay = (centre - start) % (LENGTH * interval)
     return inner, outer, {"bits": index.size, "polarity": polarity, "phase": offset / interval,
-                          "delay": delay, "correlation": strength}
+                          "delay": delay, "correlation": strength, "centred": centred}
 
 
 def main():
@@ -77,13 +86,17 @@ def main():
     parser.add_argument("--start", default="0", help="use the bits after this time in s")
     parser.add_argument("--stop", help="use the bits before this time in s (default: end of record)")
     parser.add_argument("--rate", default=str(BIT_RATE), help="bit rate (default 622.08e6)")
-    parser.add_argument("--figure", choices=("eye_mv", "eye_pct"), default="eye_mv")
+    parser.add_argument("--threshold", help="decision level in V for --figure eye_centre_mv")
+    parser.add_argument("--figure", choices=("eye_mv", "eye_pct", "eye_centre_mv"), default="eye_mv")
     args = parser.parse_args()
     try:
         start, rate = number(args.start), number(args.rate)
         stop = None if args.stop is None else number(args.stop)
+        threshold = None if args.threshold is None else number(args.threshold)
     except ValueError as error:
         parser.error(str(error))
+    if (threshold is None) != (args.figure != "eye_centre_mv"):
+        parser.error("--threshold goes with --figure eye_centre_mv, and only with it")
 
     def measure():
         table = read_table(args.record, scale="time")
@@ -92,10 +105,13 @@ def main():
             if stop <= start:
                 raise MeasureError("--stop must come after --start")
             value, time = value[time <= stop], time[time <= stop]
-        inner, outer, found = eye(time, value, start, rate)
+        inner, outer, found = eye(time, value, start, rate, threshold)
         progress("eye", f"{found['bits']} bits, polarity {found['polarity']:+.0f}, pattern start "
                         f"{found['delay'] * 1e9:.4f} ns after {start:g} s, phase {found['phase']:+.3f} UI, "
                         f"inner {inner * 1e3:.4g} mV, outer {outer * 1e3:.4g} mV")
+        if args.figure == "eye_centre_mv":
+            progress("eye", f"opening about {threshold:g} V: {found['centred'] * 1e3:.4g} mV")
+            return [("eye_centre_mv", found["centred"] * 1e3)]
         if args.figure == "eye_mv":
             return [("eye_mv", inner * 1e3)]
         if outer <= 0:

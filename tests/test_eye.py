@@ -166,3 +166,25 @@ def test_flat_and_clock_fail(tmp_path):
     time, value = waveform(0.4 * clock, first=1e-9)
     code, figures, message = measure(write(tmp_path / "clock.txt", time, value))
     assert code != 0 and not figures and "PRBS7" in message
+
+
+@pytest.mark.parametrize("sign, threshold, expected", [
+    (1.0, 0.02, 140.0), (-1.0, 0.02, 140.0), (1.0, -0.1, -100.0), (-1.0, 0.2, -100.0)])
+def test_centred_eye_about_threshold(tmp_path, sign, threshold, expected):
+    print(f"differential swing -50 to +150 mV, sign {sign:+.0f}, threshold {threshold} V")
+    time, value = waveform(0.2 * pattern(2, 19), first=1.1e-9, sign=sign)
+    value = value - 0.05 if sign > 0 else value + 0.15
+    code, figures, _ = measure(write(tmp_path / "eye.txt", time, value, name="eye"),
+                               "--signal", "eye", "--start", "1.1n",
+                               "--threshold", str(threshold), "--figure", "eye_centre_mv")
+    assert code == 0
+    assert figures["eye_centre_mv"] == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("options", [["--threshold", "0"], ["--figure", "eye_centre_mv"],
+                                     ["--threshold", "zero", "--figure", "eye_centre_mv"]])
+def test_threshold_options_must_agree(tmp_path, options):
+    print(f"options {options}")
+    time, value = waveform(0.2 * pattern(2, 0), first=0.0)
+    code, figures, _ = measure(write(tmp_path / "eye.txt", time, value), *options)
+    assert code != 0 and not figures
