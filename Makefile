@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff channel overload stimulus pad-cap plots clean
+.PHONY: all test unit signoff crossings test-read-300 channel overload stimulus pad-cap plots clean
 
 all: test
 
@@ -16,6 +16,19 @@ unit:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	$(SIGNOFF) run signoff/crossings.toml -j $(JOBS)
+
+# crossings of supply, temperature and passives, recorded in runs/crossings.md
+crossings:
+	bash scripts/record.sh runs/crossings.md "make crossings" -- \
+	  $(SIGNOFF) run signoff/crossings.toml -j $(JOBS) --out build/crossings -v
+
+# the test read with 300 mismatch samples at each corner, recorded in runs/test_read_300.md
+test-read-300:
+	bash scripts/record.sh runs/test_read_300.md "make test-read-300" -- \
+	  bash -c 'for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) testmode --corner $$corner --samples 300 -j $(JOBS) \
+	      --out build/test_read_300/$$corner || exit 1; done'
 
 # the channel doing its job at the typical corner
 channel:
@@ -28,6 +41,8 @@ overload:
 stimulus:
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_func.inc --high 20u --start 4u
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_overload.inc --high 2m --start 1.5u --repeats 12
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_func.inc --high 20u --start 50n --repeats 3
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_overload.inc --high 2m --start 50n --repeats 7
 
 # capacitance of the kit's analog pad from Magic
 pad-cap:

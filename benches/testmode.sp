@@ -11,10 +11,14 @@ xforce itest_pad vdd tester_itest
 rprobe tout_pad probe 1
 xmeter probe tester_meter
 
-* hold the AGC at 0.1 us, inject from 1 us; 1 kOhm drivers with 1 ns edges
-vhold hold_drive 0 pulse(0 {vdd} 100n 1n 1n 1 2)
+* Hold the AGC throughout, so that the .ac reference and the read see the same idle gain.
+* Released, VCTL settles by the integrator's offset alone and has reached 1.4 V in mismatch
+* samples at ss, -40 C with passives low.
+vhold hold_drive 0 {vdd}
 rhold hold_drive agc_hold 1k
-vinj inj_drive 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+
+* injector enable through a 1 kOhm driver, raised by the .control block
+vinj inj_drive 0 0
 rinj inj_drive inj_en 1k
 
 .control
@@ -25,14 +29,28 @@ let zt_ac_ohm = mag(v(out))
 print zt_ac_ohm
 set zt_ac = "$&zt_ac_ohm"
 alter rprobe 1
-tran 2n 3u 0 5n
-meas tran tout_before avg v(tout_pad) from=0.8u to=0.95u
-meas tran tout_during avg v(tout_pad) from=2.8u to=2.95u
-meas tran vctl_before avg v(xdut.xchannel.vctl) from=0.8u to=0.95u
-meas tran vctl_peak max v(xdut.xchannel.vctl) from=1u to=3u
+
+* Read the settled levels as operating points. A transient of the same read stalled ngspice
+* for minutes in about one mismatch sample in ten at ss, -40 C with passives low, while the
+* circuit sat still before the injection.
+op
+let level = v(tout_pad)
+let control = v(xdut.xchannel.vctl)
+let drive = v(vdd_source)
+set tout_before = "$&level"
+set vctl_before = "$&control"
+alter vinj dc = $&drive
+
+* read again with 10 uA stepped into IN
+op
+let tout_before = $tout_before
+let tout_during = v(tout_pad)
+let vctl_before = $vctl_before
+let vctl_during = v(xdut.xchannel.vctl)
+print tout_before tout_during vctl_before vctl_during
 let zt_test_ohm = (tout_before - tout_during) / 10u
 let err_pct = (zt_test_ohm / $zt_ac - 1) * 100
-let vctl_shift_mv = (vctl_peak - vctl_before) * 1000
+let vctl_shift_mv = abs(vctl_during - vctl_before) * 1000
 print zt_test_ohm
 print err_pct
 print vctl_shift_mv

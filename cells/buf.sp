@@ -11,9 +11,14 @@ xsink_out SOURCE_GATE SINK_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad
 * Run the diode at 80 uA, because its 1/gm and the source's own Cgs set a pole near
 * 3 MHz at 20 uA. Cgd then moves the gate with OUT above that pole, and the buffer's gain
 * at 10 MHz reads 0.5% below its gain at DC, which the test read sees as a gain error.
-xsource_in SOURCE_GATE SOURCE_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=0.7 nf=16 ad=27.8 as=27.8 pd=196 ps=196  $ lvt, pfet_01v8 runs out of Vsd at ss_cold
-xsource OUT SOURCE_GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1800 l=0.7 nf=150 ad=270 as=270 pd=1824 ps=1824  $ Vdsat near 0.1 V, saturated at ss, -40 C, 1.71 V
+xsource_in SOURCE_GATE SOURCE_GATE SOURCE_IN VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=0.7 nf=16 ad=27.8 as=27.8 pd=196 ps=196  $ lvt, pfet_01v8 runs out of Vsd at ss_cold
+xsource OUT SOURCE_GATE SOURCE_OUT VDD sky130_fd_pr__pfet_01v8_lvt w=1800 l=0.7 nf=150 ad=270 as=270 pd=1824 ps=1824  $ Vdsat near 0.1 V, saturated at ss, -40 C, 1.71 V
 xcdec SOURCE_GATE VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* degeneration, 60 mV at 0.75 mA and widths in the mirror's ratio
+* It halves the bias noise that the source puts on OUT and costs 60 mV of the source's headroom.
+xrdeg_in VDD SOURCE_IN VSS sky130_fd_pr__res_high_po w=1.4 l=2
+xrdeg VDD SOURCE_OUT VSS sky130_fd_pr__res_high_po w=13.2 l=2
 
 * follower
 * At 1.5 mA and half the width, OUT sat only 0.17 V below VDD at ss, -40 C, 1.71 V. The

@@ -1,0 +1,35 @@
+#!/usr/bin/env bash
+# Record a long run
+set -uo pipefail
+
+if [ $# -lt 4 ] || [ "$3" != "--" ]; then
+  echo "usage: record.sh RECORD TITLE -- COMMAND..." >&2
+  exit 2
+fi
+record=$1
+title=$2
+shift 3
+
+# run the command, keeping its output even when it fails
+log=$(mktemp)
+echo "record: running $*" >&2
+start=$(date +%s)
+"$@" 2>&1 | tee "$log"
+status=${PIPESTATUS[0]}
+seconds=$(( $(date +%s) - start ))
+
+# write the record through a temporary file
+temporary=$(mktemp "$(dirname "$record")/.record.XXXXXX")
+{
+  echo "# Record of \`$title\`"
+  echo
+  echo "Exit status $status after $seconds s, from the schematic. Lines below are the run's own verdicts."
+  echo
+  echo '```'
+  grep -E '^(row |PASS|FAIL|N/A|SIGNOFF|[a-z_]+ [a-z_]+( mismatch)?: )' "$log" || echo "(no verdict lines: see the command's output)"
+  echo '```'
+} > "$temporary"
+mv "$temporary" "$record"
+rm -f "$log"
+echo "record: wrote $record (exit status $status)" >&2
+exit "$status"

@@ -17,7 +17,8 @@ Every block is hand-written SPICE on the kit's devices (`sky130_fd_pr`), simulat
    photodiode     |                                           |
   I || 0.6 pF --[pad]-- IN --+-- tia_gain ----- TIA_OUT --+-- buf ---- OUT ---> limiting amplifier
                              |  (CS + cascode,     |       |  (PMOS      |        input stage
-  tester -> ITEST --> inj ---+   resistor load)    |       |  follower)  +-- 10 kOhm -- TOUT --[pad]--> tester
+                             |   resistor load)    |       |  follower)  +-- 100 kOhm -- OUTREF ---> (second input)
+  tester -> ITEST --> inj ---+                     |       |             +-- 10 kOhm -- TOUT --[pad]--> tester
   (100 uA)   (10:1) INJ_EN   +------ tia_rf -------+       |
                              +-- agc_shunt (R_F, load) <---+-- agc_det --> agc_int --> VCTL
                              |                                 (peak vs.     (integrator,
@@ -88,7 +89,8 @@ are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
 | Port | Direction | Description |
 |---|---|---|
 | IN | input | Photodiode anode, through the kit's analog pad. Photocurrent flows into IN. |
-| OUT | output | Buffer output, DC coupled to the limiting amplifier's input stage (about 1.3 V at tt). |
+| OUT | output | Buffer output, DC coupled to the limiting amplifier's input stage (about 1.2 V at tt). |
+| OUTREF | output | Slicing reference for the limiting amplifier's second input: OUT low-passed at 0.75 MHz (100 kOhm, 2.1 pF). It must drive a gate only, because any DC load shifts it from the mean of OUT. |
 | TOUT | output | Test output for the wafer tester: OUT through 10 kOhm, to an analog pad. |
 | ITEST | input | Test current. The tester draws 100 uA out of this pin. Left open in the product. |
 | TEST_EN | input | Test mode (IP top `preamp`). While high, 10 uA are stepped into IN and the AGC is held idle. |
@@ -99,7 +101,7 @@ are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
 
 | Cell | File | Contents |
 |---|---|---|
-| `tia_gain` | `cells/tia_gain.sp` | `nfet_01v8_lvt` input device (120 um), `nfet_01v8` cascode, 1.7 kOhm load with a 2.2 mA PMOS current source |
+| `tia_gain` | `cells/tia_gain.sp` | `nfet_01v8_lvt` input device (120 um), `nfet_01v8` cascode, 1.7 kOhm load with a 2.2 mA PMOS current source whose gate is filtered at 0.3 MHz |
 | `tia_rf` | `cells/tia_rf.sp` | four equal `res_high_po` segments, 5 kOhm |
 | `agc_shunt` | `cells/agc_shunt.sp` | feedback shunt and load shunt (`nfet_01v8_lvt`, body on TIA_OUT in deep n-well), overload clamp |
 | `inj` | `cells/inj.sp` | cascoded `pfet_01v8_lvt` 10:1 mirror, L = 4 um units, enable |
@@ -107,8 +109,8 @@ are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
 | `agc_det` | `cells/agc_det.sp` | negative-peak detector against a replica of the idle TIA_OUT level, 70 mV threshold |
 | `agc_int` | `cells/agc_int.sp` | degenerated-pair integrator on 8 pF, hold switch |
 | `bias` | `cells/bias.sp` | cascoded beta multiplier with start-up, five 20 uA outputs and VCAS |
-| `buf` | `cells/buf.sp` | `pfet_01v8_lvt` source follower in its own n-well, 1.5 mA |
-| `channel` | `cells/channel.sp` | all of the above, with the input device's gate as its own port (GATE) |
+| `buf` | `cells/buf.sp` | `pfet_01v8_lvt` source follower in its own n-well, 0.75 mA from a degenerated source |
+| `channel` | `cells/channel.sp` | all of the above, the OUTREF low-pass and the TOUT resistors, with the input device's gate as its own port (GATE) |
 | `preamp_ana` | `cells/preamp_ana.sp` | analog top: `channel` with GATE joined to IN |
 | `preamp` | `cells/preamp.sp` | IP top: `preamp_ana` with TEST_EN decoded by kit inverters |
 

@@ -14,6 +14,7 @@ injector's own block check; the README's table gives each row's worst value and 
 | Temperature | -40 to 85 C |
 | Photodiode | 0.6 pF, 20 Ohm series, cathode on a supply |
 | Load on OUT | limiting amplifier's NMOS input pair (10/0.15 um per side), 30 fF of wire |
+| Load on OUTREF | the pair's second gate and 30 fF of wire, no DC current |
 | Bias | internal beta multiplier; no external reference |
 
 ## Normal operation
