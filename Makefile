@@ -14,9 +14,12 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
+# both configurations run, and either can fail the target
 signoff:
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
-	$(SIGNOFF) run signoff/crossings.toml -j $(JOBS)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	$(SIGNOFF) run signoff/crossings.toml -j $(JOBS) || status=1; \
+	exit $$status
 
 # crossings of supply, temperature and passives, recorded in runs/crossings.md
 crossings:
@@ -26,9 +29,9 @@ crossings:
 # the test read with 300 mismatch samples at each corner, recorded in runs/test_read_300.md
 test-read-300:
 	bash scripts/record.sh runs/test_read_300.md "make test-read-300" -- \
-	  bash -c 'for corner in tt ss_hot ss_cold ff_cold; do \
+	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
 	    $(SIGNOFF) sim $(CONFIG) testmode --corner $$corner --samples 300 -j $(JOBS) \
-	      --out build/test_read_300/$$corner || exit 1; done'
+	      --out build/test_read_300/$$corner || status=1; done; exit $$status'
 
 # the channel doing its job at the typical corner
 channel:

@@ -109,3 +109,29 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        analog pad. Every bench carries the pad; ``testmode`` reads TOUT through the tester's
        voltmeter (100 MOhm, 20 pF).
      - Every bench; ``testmode`` (row test_read).
+   * - D6
+     - high
+     - The limiting amplifier's input stage takes its reference from a fixed divider, while OUT
+       idles at 1.485 V (ss_cold) and 1.308 V (ff_cold) against 1.230 and 1.359 V. The offsets
+       of +255 and -51 mV exceed the 90 mV signal, so the stage never switches.
+     - ``channel`` has an output OUTREF, OUT low-passed by 100 kOhm and 2.1 pF, and every bench
+       drives the stage's second input from it.
+     - ``eye_li`` (row li_eye, 30 samples at every corner) and ``eye_li_ovl`` (row
+       li_eye_overload); ``tests/test_eye.py``.
+   * - D7
+     - high
+     - At the crossings zt reads 69.97 dBOhm (ss, -40 C, 1.71 V, passives low), noise 99.3 nA
+       (ff, 85 C, 1.71 V, passives low) and the test read +3.35% (ss, -40 C, passives low).
+     - The buffer's source gets headroom (zt at that crossing rises to 71.05 dBOhm), the gain
+       stage's source gate is filtered and the buffer's source degenerated (noise at most
+       83.6 nA).
+     - ``signoff/crossings.toml`` (rows zt, bw, noise, test_read, test_agc_idle at four
+       crossings), in CI and recorded by ``make crossings``.
+   * - D8
+     - medium
+     - The test read's systematic error is +1.8% at ss_cold and +3.35% at ss, -40 C with
+       passives low, against a budget of 1%.
+     - The cause was the buffer's current source in triode. It runs 0.75 mA now, with a lower
+       Vdsat and a stiffer gate. The read comes from operating points with the AGC held.
+     - ``testmode`` (row test_read, 30 samples at every corner and crossing); ``make
+       test-read-300``.

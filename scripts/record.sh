@@ -26,7 +26,8 @@ temporary=$(mktemp "$(dirname "$record")/.record.XXXXXX")
   echo "Exit status $status after $seconds s, from the schematic. Lines below are the run's own verdicts."
   echo
   echo '```'
-  grep -E '^(row |PASS|FAIL|N/A|SIGNOFF|[a-z_]+ [a-z_]+( mismatch)?: )' "$log" || echo "(no verdict lines: see the command's output)"
+  grep -aE '^(row |PASS|FAIL|ERROR|SIGNOFF|[a-z_]+ [a-z_]+( mismatch)?: |\s+(fail|error|pass|ok|met|missed) )' "$log" \
+    || echo "(no verdict lines: see the command's output)"
   echo '```'
 } > "$temporary"
 mv "$temporary" "$record"

@@ -79,6 +79,16 @@ sign-off:
 make test
 ```
 
+Two longer runs stay outside CI and write their verdicts, failures too, to `runs/`. `make
+crossings` runs the shortest benches at four crossings of supply, temperature and passives
+(`signoff/crossings.toml`, which CI also runs), and `make test-read-300` runs the test read with
+300 mismatch samples at every corner:
+
+```
+make crossings
+make test-read-300
+```
+
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a
 last line of `SIGNOFF PASS` is signed off. While rows are open, the run ends `SIGNOFF OPEN` or
 `SIGNOFF FAIL`, and `signoff/pending` says why. ngspice 45, Magic and the sky130 kit in `$PDK_ROOT`

@@ -83,3 +83,54 @@ The first test-mode bench took its 10 MHz reference with the tester's voltmeter 
 0.8 MHz the meter's 20 pF behind the 10 kOhm test resistor loads OUT, which took 1.4% off the AC
 value and pushed the read at ss, -40 C to 5.2% at three sigma. The probe is now lifted for the
 .ac, so the reference is the channel's own transimpedance.
+
+## Buffer source in triode at ss, -40 C
+The test read ran 1.8% high at ss_cold and 3.35% high at ss, -40 C, 1.71 V with passives low.
+Operating-point runs at that crossing split the error into its parts. The injector's ratio was
+0.016% low, IN leaked 1 pA, the TOUT path moved the read by 0.03%, and the TIA's own DC
+transimpedance was 0.12% above its 10 MHz value. The rest came from the buffer. OUT idled at
+1.535 V, and the 1.5 mA source had 0.174 V across it against a Vdsat of 0.148 V. Its output
+conductance (2.1 mS against the follower's 10.6 mS) cut the buffer's gain to 0.80, and the gain
+rose as the 10 uA step lowered OUT, so the DC read came out 2.8% above the small-signal gain. The
+source's gate added 0.5% more, because the 20 uA diode and the source's own Cgs put a pole near
+3 MHz, above which Cgd moves the gate with OUT. The buffer now runs 0.75 mA from a source with a
+lower Vdsat and its diode at 80 uA, which leaves the source 0.26 V at the crossing. The nominal read
+is now within 0.3 to 0.8% at every corner and crossing.
+
+## Limiting amplifier sliced against a fixed divider
+The input stage of the limiting amplifier took its reference from a divider at 1.23 V, while OUT
+idled at 1.485 V at ss_cold and 1.308 V at ff_cold. Against a signal of about 90 mV pp the stage
+never switched, and row func passed because it reads OUT alone. The channel now has an output
+OUTREF, which is OUT low-passed by 100 kOhm and 2.1 pF. The mean of OUT is the middle of the eye
+for a balanced pattern, and it follows the corner, the AGC state, the mean photocurrent and the
+channel's mismatch. Rows li_eye and li_eye_overload read the eye at the stage's differential
+output about zero.
+
+## Input noise at the hot crossings
+The noise row read 100.9 nA at ss, 85 C, 1.71 V and 100.4 nA at ff, 85 C, 1.71 V, both with
+passives low. The .noise contributions at the first showed the bias cell's reference unit at 24%
+of the noise power, the input device at 23%, the rest of the gain stage's current source chain at
+about 26%, and the buffer's bias chain at 17%. The bias noise reaches TIA_OUT through the 110:1
+mirror of the gain stage's source, and the buffer's through its own source. The source's gate in
+`tia_gain` is now filtered at 0.3 MHz (100 kOhm and 5 pF), and the buffer's source and diode are
+degenerated. The worst crossing now reads 83.6 nA.
+
+## Test-mode transient stalled
+The test-mode bench stalled ngspice for minutes in about one mismatch sample in ten at ss, -40 C,
+1.71 V with passives low (seeds 3, 7, 11, 13, 18, 23, 26 and 29 across the versions tried), while
+the circuit sat still before the injection. The time step fell to 0.04 to 0.16 ns, and IN,
+TIA_OUT and the cascode node moved by nanovolts from step to step. Gear integration, a 10 GOhm
+shunt on every node, a shorter maximum step, and the pad's ESD junctions with no series
+resistance or with linear capacitance each cleared some of those seeds but stalled others. Taking
+the diodes off IN's pad cleared every seed that was tried, so the stall follows IN's two junction
+capacitances, but no fixture change cleared all seeds. The read is a DC measurement, so the bench
+now takes it from two operating points with the AGC held, and has no transient. `make
+test-read-300` runs it with 300 samples at every corner.
+
+## AGC integrator without headroom at ss, -40 C with passives low (open)
+At ss, -40 C, 1.71 V with passives low, the integrator's PMOS diode loads take 1.32 V, so the
+input pair's drains sit at 0.39 V over sources at 0.34 V, and the pair runs in triode. With no
+light, VCTL then rests where mismatch puts it. It rested at 0.87 V and 1.43 V in two samples, and
+at 1.43 V the feedback shunt conducts and the 10 MHz transimpedance fell by 12%. The test-mode
+bench now holds the AGC for its .ac reference as well as for the read. The integrator itself is
+not mended yet, and the datasheet's reading V0 with TEST_EN low would see the same shift.
