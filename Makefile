@@ -23,12 +23,14 @@ signoff:
 
 # crossings of supply, temperature and passives, recorded in runs/crossings.md
 crossings:
-	bash scripts/record.sh runs/crossings.md "make crossings" -- \
+	bash scripts/record.sh runs/crossings.md "make crossings" --attach build/crossings/spec/table.md --attach build/crossings/spec/values.csv -- \
 	  $(SIGNOFF) run signoff/crossings.toml -j $(JOBS) --out build/crossings -v
 
 # the test read with 300 mismatch samples at each corner, recorded in runs/test_read_300.md
 test-read-300:
-	bash scripts/record.sh runs/test_read_300.md "make test-read-300" -- \
+	bash scripts/record.sh runs/test_read_300.md "make test-read-300" \
+	  --attach build/test_read_300/tt/spec/table.md --attach build/test_read_300/ss_hot/spec/table.md \
+	  --attach build/test_read_300/ss_cold/spec/table.md --attach build/test_read_300/ff_cold/spec/table.md -- \
 	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
 	    $(SIGNOFF) sim $(CONFIG) testmode --corner $$corner --samples 300 -j $(JOBS) \
 	      --out build/test_read_300/$$corner || status=1; done; exit $$status'

@@ -2,13 +2,24 @@
 # Record a long run
 set -uo pipefail
 
-if [ $# -lt 4 ] || [ "$3" != "--" ]; then
-  echo "usage: record.sh RECORD TITLE -- COMMAND..." >&2
+usage() {
+  echo "usage: record.sh RECORD TITLE [--attach FILE]... -- COMMAND..." >&2
   exit 2
-fi
+}
+
+# read the options
+[ $# -ge 4 ] || usage
 record=$1
 title=$2
-shift 3
+shift 2
+attachments=()
+while [ $# -gt 0 ] && [ "$1" != "--" ]; do
+  [ "$1" = "--attach" ] && [ $# -ge 2 ] || usage
+  attachments+=("$2")
+  shift 2
+done
+[ $# -ge 2 ] || usage
+shift
 
 # run the command, keeping its output even when it fails
 log=$(mktemp)
@@ -29,6 +40,20 @@ temporary=$(mktemp "$(dirname "$record")/.record.XXXXXX")
   grep -aE '^(row |PASS|FAIL|ERROR|SIGNOFF|[a-z_]+ [a-z_]+( mismatch)?: |\s+(fail|error|pass|ok|met|missed) )' "$log" \
     || echo "(no verdict lines: see the command's output)"
   echo '```'
+  for file in "${attachments[@]}"; do
+    echo
+    echo "## $(basename "$file")"
+    echo
+    if [ -f "$file" ] && [ "${file%.md}" != "$file" ]; then
+      cat "$file"
+    elif [ -f "$file" ]; then
+      echo '```'
+      cat "$file"
+      echo '```'
+    else
+      echo "Not written by this run."
+    fi
+  done
 } > "$temporary"
 mv "$temporary" "$record"
 rm -f "$log"

@@ -94,8 +94,11 @@ conductance (2.1 mS against the follower's 10.6 mS) cut the buffer's gain to 0.8
 rose as the 10 uA step lowered OUT, so the DC read came out 2.8% above the small-signal gain. The
 source's gate added 0.5% more, because the 20 uA diode and the source's own Cgs put a pole near
 3 MHz, above which Cgd moves the gate with OUT. The buffer now runs 0.75 mA from a source with a
-lower Vdsat and its diode at 80 uA, which leaves the source 0.26 V at the crossing. The nominal read
-is now within 0.3 to 0.8% at every corner and crossing.
+lower Vdsat and its diode at 80 uA, which keeps the source saturated at the crossing. Over 30
+mismatch samples the read's mean is now 0.5 to 0.8% at the four corners and 0.6 to 1.25% at the
+crossings, the highest at ss, -40 C with passives low, and mean plus three sigma is at most 3.3%.
+A 300 um follower with a 1800 um source brought that mean to 0.76%, but the phase margin at
+ss, 85 C fell to 46 degrees, so the follower stays at 200 um and the source at 1200 um.
 
 ## Limiting amplifier sliced against a fixed divider
 The input stage of the limiting amplifier took its reference from a divider at 1.23 V, while OUT
