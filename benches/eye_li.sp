@@ -9,6 +9,8 @@
 * operating point already has OUTREF and the AGC where the pattern leaves them.
 imean k photo pwl(0 10u 49.9n 10u 50.1n 0)
 .include ../tests/cases/prbs7_li_func.inc
+
+* test mode off
 vinj inj_drive 0 0
 rinj inj_drive inj_en 1k
 vhold hold_drive 0 0

@@ -5,10 +5,13 @@
 .include lib/channel.sp
 .param vdd=1.8
 
-* Hold the pattern's mean photocurrent until the first bit at 50 ns, so that the
-* operating point already has OUTREF and the AGC where the pattern leaves them.
+* Hold the pattern's mean photocurrent until the first bit at 50 ns, so that OUTREF starts
+* near its final level. The AGC settles within 0.4 us of the first bit, and the eye is read
+* from 1.07 us, after OUTREF's own settling.
 imean k photo pwl(0 1m 49.9n 1m 50.1n 0)
 .include ../tests/cases/prbs7_li_overload.inc
+
+* test mode off
 vinj inj_drive 0 0
 rinj inj_drive inj_en 1k
 vhold hold_drive 0 0
