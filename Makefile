@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout layout-picture channel overload stimulus pad-cap plots clean
+.PHONY: all test unit signoff layout layout-picture crossings test-read-300 channel overload stimulus pad-cap plots clean
 
 all: test
 
@@ -14,9 +14,27 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -v tests
 
+# every configuration runs, and any can fail the target
 signoff: layout
-	$(SIGNOFF) run signoff/tia_core.toml -j $(JOBS)
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+	status=0; \
+	$(SIGNOFF) run signoff/tia_core.toml -j $(JOBS) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
+	$(SIGNOFF) run signoff/crossings.toml -j $(JOBS) || status=1; \
+	exit $$status
+
+# crossings of supply, temperature and passives, recorded in runs/crossings.md
+crossings:
+	bash scripts/record.sh runs/crossings.md "make crossings" --attach build/crossings/spec/table.md --attach build/crossings/spec/values.csv -- \
+	  $(SIGNOFF) run signoff/crossings.toml -j $(JOBS) --out build/crossings -v
+
+# the test read with 300 mismatch samples at each corner, recorded in runs/test_read_300.md
+test-read-300:
+	bash scripts/record.sh runs/test_read_300.md "make test-read-300" \
+	  --attach build/test_read_300/tt/spec/table.md --attach build/test_read_300/ss_hot/spec/table.md \
+	  --attach build/test_read_300/ss_cold/spec/table.md --attach build/test_read_300/ff_cold/spec/table.md -- \
+	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) testmode --corner $$corner --samples 300 -j $(JOBS) \
+	      --out build/test_read_300/$$corner || status=1; done; exit $$status'
 
 # the core's layout, drawn by a klayout.db script
 layout:
@@ -38,6 +56,8 @@ overload:
 stimulus:
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_func.inc --high 20u --start 4u
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_overload.inc --high 2m --start 1.5u --repeats 12
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_func.inc --high 20u --start 50n --repeats 3
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_overload.inc --high 2m --start 50n --repeats 7
 
 # capacitance of the kit's analog pad from Magic
 pad-cap:
