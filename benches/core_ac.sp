@@ -1,5 +1,5 @@
 * TIA core response on its own bias and buffer
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/cells.sp
 .include lib/frontend.sp
 .param vdd=1.8
@@ -23,7 +23,10 @@ xpadit itest itest_pad vdd 0 pad_analog
 * its own bias and its next stage
 xbias ib_gain ib_buf ib_det ib_int ib_inj vcas vdd 0 bias
 xbuf tia_out out ib_buf vdd 0 buf
-xload out vdd 0 li_load
+xload out outref vdd 0 li_load
+* the load's second input at OUT's mean, as the channel's OUTREF gives it
+rref out outref 100k
+cref outref 0 2.1p
 
 .control
 ac dec 50 100k 10g

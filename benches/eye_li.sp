@@ -1,5 +1,5 @@
 * Limiting amplifier's slicing of PRBS7 at 20 uA pp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/cells.sp
 .include lib/frontend.sp
 .include lib/channel.sp

@@ -11,10 +11,10 @@ vlimit vddl 0 {vdd}
 vcathode k 0 {vdd}
 xpd photo pd_anode k photodiode
 xpadin in pd_anode vdd 0 pad_analog
-xdut in out tout itest test_en vdd 0 preamp
+xdut in out outref tout itest test_en vdd 0 preamp
 xpadit itest itest_pad vdd 0 pad_analog
 xpadto tout tout_pad vdd 0 pad_analog
-xload out vddl 0 li_load
+xload out outref vddl 0 li_load
 vtest test_drive 0 0
 rtest test_drive test_en 1k
 iph k photo dc 0

@@ -1,6 +1,6 @@
 Bias start-up on supply ramps of 1 us and 100 us
 .param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.sp
 
 * 1 us ramp

@@ -17,10 +17,8 @@ xrt2 tout_mid TOUT VSS sky130_fd_pr__res_high_po w=0.69 l=10
 xrref OUT OUTREF VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xcref OUTREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
-* estimated wire loads
-cw_in IN VSS 15f
-cw_tia tia_out VSS 20f
+* estimated wire loads of the nets outside the drawn core; IN, TIA_OUT and VCTL take
+* theirs from the core's extraction
 cw_out OUT VSS 25f
-cw_ctl vctl VSS 10f
 cw_ref OUTREF VSS 10f
 .ends
