@@ -10,7 +10,7 @@ LAYERS = {
     "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
-    "npc": (95, 20), "rpm": (86, 20),
+    "npc": (95, 20), "rpm": (86, 20), "hvi": (75, 20), "hvntm": (125, 20), "lvid": (81, 60),
 }
 PIN_LAYERS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 TEXT_LAYERS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
@@ -110,8 +110,14 @@ def mos(d, x0, y0, kind, width, length, fingers, columns=None, dummies=0):
     d.box("diff", x0, y0, diff_right, y0 + w)
     implant = "nsdm" if kind.startswith("nfet") else "psdm"
     d.box(implant, x0 - 0.125, y0 - 0.125, diff_right + 0.125, y0 + w + 0.125)
-    if kind.endswith("lvt"):
+    if kind.endswith("lvt") or kind.endswith("nvt"):
         d.box("lvtn", x0 - 0.18, y0 - 0.18, diff_right + 0.18, y0 + w + 0.18)
+
+    # Magic takes a gate as nfet_03v3_nvt where HVI, LVTN and the LVID marker (81/60) all cover
+    # it. HVI is drawn by the caller over the whole group, tap ring included.
+    if kind.endswith("nvt"):
+        d.box("lvid", x0 - 0.1, y0 - 0.1, diff_right + 0.1, y0 + w + 0.1)
+        d.box("hvntm", x0 - 0.185, y0 - 0.185, diff_right + 0.185, y0 + w + 0.185)
 
     column_x = [x0 + 0.145 + index * pitch for index in range(total + 1)]
     gate_x = [x0 + 0.31 + index * pitch for index in range(total)]
@@ -185,30 +191,34 @@ def diode_strap(d, device):
 
 RES_HEAD = 2.08
 RES_WIDTH = 1.41
-RES_SLOTS = (0.255, 0.965)
+
+# head contact slots for each of the kit's widths, as its own cells place them
+RES_SLOTS = {1.41: (0.255, 0.965), 0.35: (0.08,)}
 
 
-def resistor(d, x0, y0, length):
+def resistor(d, x0, y0, length, width=RES_WIDTH):
     """Vertical res_high_po strip; implants are drawn over the whole array."""
     top = y0 + 2 * RES_HEAD + length
-    d.box("poly", x0, y0, x0 + RES_WIDTH, top)
-    d.box("polyres", x0, y0 + RES_HEAD, x0 + RES_WIDTH, top - RES_HEAD)
+    d.box("poly", x0, y0, x0 + width, top)
+    d.box("polyres", x0, y0 + RES_HEAD, x0 + width, top - RES_HEAD)
+    columns = int((width - 0.16 + 0.19) / 0.36 + 1e-6)
+    first = snap((width - (columns * 0.36 - 0.19)) / 2)
     heads = []
     for base, sign in ((y0, 1), (top, -1)):
-        for slot in RES_SLOTS:
+        for slot in RES_SLOTS[width]:
             d.box("licon", x0 + slot, base + sign * 0.08, x0 + slot + 0.19, base + sign * 2.08)
-        d.box("li", x0, base, x0 + RES_WIDTH, base + sign * 2.16)
-        for column in range(4):
+        d.box("li", x0, base, x0 + width, base + sign * 2.16)
+        for column in range(columns):
             for row in range(6):
-                x = x0 + 0.08 + column * 0.36
+                x = x0 + first + column * 0.36
                 y = base + sign * (0.095 + row * 0.36)
                 d.box("mcon", x, y, x + 0.17, y + sign * 0.17)
         y1, y2 = sorted((base + sign * 0.03, base + sign * 2.135))
-        head = (x0 + 0.05, y1, x0 + RES_WIDTH - 0.05, y2)
+        head = (x0 + 0.05, y1, x0 + width - 0.05, y2)
         d.box("met1", *head)
         heads.append(head)
     return {"bottom": heads[0], "top": heads[1], "x0": x0, "top_y": top,
-            "centre": x0 + RES_WIDTH / 2}
+            "centre": x0 + width / 2}
 
 
 def resistor_implants(d, x1, y1, x2, y2):
@@ -290,20 +300,17 @@ def main(path):
     d.box("met1", link, m2["bottom"][1], link + 0.4, m1["top"][3])
     d.box("met1", link, m2["bottom"][1], m2["bottom"][0] + 0.1, m2["bottom"][3])
 
-    # gain stage PMOS: current source and its mirror reference
+    # gain stage PMOS: mirror reference, then the current source
     SOURCE_W, SOURCE_L, SOURCE_NF = 220, 0.35, 44
     REFERENCE_W, REFERENCE_L = 2, 0.35
     pmos_y = nmos_ring[3] + 0.125 + 1.5 + 0.18 + 0.41 + 1.8
-    msrc = mos(d, 0, pmos_y, "pfet_01v8", SOURCE_W, SOURCE_L, SOURCE_NF, dummies=1)
-    mref = mos(d, msrc["right"] + 1.5, pmos_y, "pfet_01v8", REFERENCE_W, REFERENCE_L, 1)
+    mref = mos(d, 0, pmos_y, "pfet_01v8", REFERENCE_W, REFERENCE_L, 1)
+    msrc = mos(d, mref["right"] + 1.5, pmos_y, "pfet_01v8", SOURCE_W, SOURCE_L, SOURCE_NF, dummies=1)
     pmos_top = max(msrc["gate"][3], mref["gate"][3]) + 0.6
-    pmos_ring = ring(d, -1.0, pmos_y - 1.8, mref["right"] + 1.0, pmos_top, "ntap")
+    pmos_ring = ring(d, -1.0, pmos_y - 1.8, msrc["right"] + 1.0, pmos_top, "ntap")
     for device in (msrc, mref):
         d.box("met1", device["bottom"][0], pmos_y - 1.8, device["bottom"][2], device["bottom"][3])
-
-    # IBIAS: source gate bar to the diode-connected reference
-    d.box("met1", msrc["gate"][0], msrc["gate"][1], mref["top"][2], msrc["gate"][3])
-    d.box("met1", mref["top"][0], mref["top"][1], mref["top"][2], msrc["gate"][3])
+    diode_strap(d, mref)
 
     # TIA_OUT: cascode drain up to the source drain, and down to the trunk
     out_trunk = -3.5
@@ -324,20 +331,60 @@ def main(path):
     d.vertical("met2", vcas_x, pin_y, m2["gate"][3])
     d.pin("met2", "VCAS", vcas_x - 0.2, pin_y, vcas_x + 0.2, pin_y + 0.6)
 
-    # decoupling MIM on IBIAS, 25 x 25 um
-    DECAP_W, DECAP_L = 25, 25
+    # gate filter, 100 kOhm in eight segments short enough to stand beside the gain stage
+    print("gate filter")
+    FILTER_W = 0.35
+    FILTER_LENGTHS = (12.5,) * 8
+    FILTER_PITCH = FILTER_W + 0.48
+    ibias_y = (mref["top"][1] + mref["gate"][3]) / 2
+    filter_top = ibias_y + RES_HEAD / 2
+    filter_y0 = filter_top - 2 * RES_HEAD - max(FILTER_LENGTHS)
+    filter_right = min(nmos_ring[0], pmos_ring[0]) - 1.5 - 0.41 - 1.0
+    filter_x0 = filter_right - (len(FILTER_LENGTHS) - 1) * FILTER_PITCH - FILTER_W
+    segments = [resistor(d, filter_x0 + index * FILTER_PITCH, filter_y0, length, FILTER_W)
+                for index, length in enumerate(FILTER_LENGTHS)]
+    resistor_implants(d, filter_x0, filter_y0, filter_right, filter_top)
+    filter_ring = ring(d, filter_x0 - 1.0, filter_y0 - 1.0, filter_right + 1.0, filter_top + 1.0, "ptap")
+    for index in range(len(segments) - 1):
+        end = "bottom" if index % 2 == 0 else "top"
+        left, right = segments[index][end], segments[index + 1][end]
+        d.box("met1", left[2], left[1], right[0], left[3])
+
+    # VSS: filter ring to the NMOS ring
+    d.box("met1", filter_ring[2] - 0.41, -1.0, nmos_ring[0] + 0.41, -0.6)
+
+    # decoupling MIM on SRC_GATE, 50 x 50 um, over no device
+    # Its right edge stays 2 um inside the PMOS ring, because the ring's VDD riser climbs with
+    # the resistor array (a longer R_F segment) and must keep 1.2 um from the plate (capm.2b).
+    DECAP_W, DECAP_L = 50, 50
+    decap_x = pmos_ring[2] - 2.0 - DECAP_W
     decap_y = pmos_ring[3] + 2.4
-    mim(d, 0, decap_y, DECAP_W, DECAP_L)
-    ibias_x = msrc["gate"][0] + 0.5
-    d.pad(ibias_x, (msrc["gate"][1] + msrc["gate"][3]) / 2, "met1", "met2", width=0.5, height=0.32)
-    d.vertical("met2", ibias_x, msrc["gate"][3], pmos_ring[3] + 0.4)
-    d.pad(ibias_x, pmos_ring[3] + 0.4, "met2", "met4")
-    d.vertical("met4", ibias_x, pmos_ring[3] + 0.4, decap_y + 1.0, width=0.6)
-    d.box("met4", -3.0, decap_y + DECAP_L / 2 - 0.5, 0.5, decap_y + DECAP_L / 2 + 0.5)
-    d.pin("met4", "IBG", -3.0, decap_y + DECAP_L / 2 - 0.5, -2.4, decap_y + DECAP_L / 2 + 0.5)
+    mim(d, decap_x, decap_y, DECAP_W, DECAP_L)
+
+    # IBIAS: reference diode to the first segment, and on to the left edge
+    ibias_x = (mref["top"][0] + mref["top"][2]) / 2
+    d.pad(ibias_x, ibias_y, "met1", "met3", width=0.6, height=0.6)
+    first = segments[0]["centre"]
+    d.pad(first, ibias_y, "met1", "met2", width=FILTER_W, height=0.6)
+    d.pad(first, ibias_y, "met2", "met3", width=0.5, height=0.6)
+    d.horizontal("met3", ibias_y, decap_x - 0.14, ibias_x + 0.3, width=0.6)
+    d.pin("met3", "IBG", decap_x - 0.14, ibias_y - 0.3, decap_x + 0.46, ibias_y + 0.3)
+
+    # SRC_GATE: last segment and the source's gate bar, both up to the top plate
+    last = segments[-1]["centre"]
+    riser_y = filter_ring[3] + 0.7
+    d.pad(last, ibias_y, "met1", "met2", width=FILTER_W, height=0.6)
+    d.vertical("met2", last, ibias_y, riser_y)
+    d.pad(last, riser_y, "met2", "met4")
+    d.vertical("met4", last, riser_y, decap_y + 1.0, width=0.6)
+    gate_riser_x = msrc["gate"][0] + 0.5
+    d.pad(gate_riser_x, (msrc["gate"][1] + msrc["gate"][3]) / 2, "met1", "met2", width=0.5, height=0.32)
+    d.vertical("met2", gate_riser_x, msrc["gate"][3], pmos_ring[3] + 0.4)
+    d.pad(gate_riser_x, pmos_ring[3] + 0.4, "met2", "met4")
+    d.vertical("met4", gate_riser_x, pmos_ring[3] + 0.4, decap_y + 1.0, width=0.6)
 
     # bottom plate to VDD through the ring below it
-    plate_x = DECAP_W - 3.0
+    plate_x = decap_x + DECAP_W - 3.0
     d.via(plate_x, pmos_ring[3] - 0.41, plate_x + 2.0, pmos_ring[3], "met1", "met3")
     d.box("met3", plate_x, pmos_ring[3] - 0.41, plate_x + 2.0, decap_y)
 
@@ -391,20 +438,35 @@ def main(path):
     d.via(pmos_ring[2] - 0.41, ring_tap_y - 0.4, pmos_ring[2], ring_tap_y + 0.4, "met1", "met3")
     d.box("met3", pmos_ring[2] - 0.41, ring_tap_y, pmos_ring[2], vdd_trunk)
 
-    # AGC shunts in their own p-well over deep n-well, body on TIA_OUT
+    # AGC shunts: native devices on the substrate, in one thick-oxide area with a VSS ring
+    # Their fingers stay at 4 um, because the native model is binned by finger width.
     print("AGC shunts")
-    SHUNT_W, SHUNT_L, SHUNT_NF = 12, 0.15, 4
-    LOAD_SHUNT_W, LOAD_SHUNT_L, LOAD_SHUNT_NF = 6, 0.15, 2
-    CLAMP_W, CLAMP_L = 4, 0.15
-    shunt_x0 = res_ring[2] + 0.125 + 1.8 + 0.4 + 1.03 + 0.6 + 0.41 + 1.0
-    mf = mos(d, shunt_x0, 0, "nfet_01v8_lvt", SHUNT_W, SHUNT_L, SHUNT_NF)
-    ml = mos(d, mf["right"] + 1.4, 0, "nfet_01v8_lvt", LOAD_SHUNT_W, LOAD_SHUNT_L, LOAD_SHUNT_NF)
-    mcl = mos(d, ml["right"] + 1.4, 0, "nfet_01v8_lvt", CLAMP_W, CLAMP_L, 1)
+    SHUNT_W, SHUNT_L, SHUNT_NF = 20, 0.5, 5
+    LOAD_SHUNT_W, LOAD_SHUNT_L, LOAD_SHUNT_NF = 8, 0.5, 2
+    shunt_x0 = res_ring[2] + 1.5 + 0.41 + 1.0
+    mf = mos(d, shunt_x0, 0, "nfet_03v3_nvt", SHUNT_W, SHUNT_L, SHUNT_NF)
+    ml = mos(d, mf["right"] + 1.4, 0, "nfet_03v3_nvt", LOAD_SHUNT_W, LOAD_SHUNT_L, LOAD_SHUNT_NF)
+    native_top = max(mf["gate"][3], ml["gate"][3]) + 0.6
+    native_ring = ring(d, shunt_x0 - 1.0, -1.8, ml["right"] + 1.0, native_top, "ptap")
+    thick = (native_ring[0] - 0.185, native_ring[1] - 0.185, native_ring[2] + 0.185, native_ring[3] + 0.185)
+    d.box("hvi", *thick)
+
+    # TIA_OUT: both shunts' sources on one bus
+    d.box("met1", mf["bottom"][0], mf["bottom"][1], ml["bottom"][2], mf["bottom"][3])
+
+    # VSS: native ring to the resistor ring
+    d.box("met1", res_ring[2] - 0.41, -1.0, native_ring[0] + 0.41, -0.6)
+
+    # overload clamp, two 4 um fingers in its own p-well over deep n-well, body on TIA_OUT
+    # The n-well ring keeps 1.5 um from the thick-oxide area (hvi.5 asks 0.7 um).
+    CLAMP_W, CLAMP_L, CLAMP_NF = 8, 0.15, 2
+    clamp_x0 = thick[2] + 1.5 + 0.4 + 1.03 + 0.6 + 0.41 + 1.0
+    mcl = mos(d, clamp_x0, 0, "nfet_01v8_lvt", CLAMP_W, CLAMP_L, CLAMP_NF)
     diode_strap(d, mcl)
-    shunt_top = max(device["gate"][3] for device in (mf, ml, mcl)) + 0.6
-    pwell_ring = ring(d, shunt_x0 - 1.0, -1.8, mcl["right"] + 1.0, shunt_top, "ptap")
-    for device in (mf, ml, mcl):
-        d.box("met1", device["bottom"][0], -1.8, device["bottom"][2], device["bottom"][3])
+    clamp_top = mcl["gate"][3] + 0.6
+    shunt_top = max(native_top, clamp_top)
+    pwell_ring = ring(d, clamp_x0 - 1.0, -1.8, mcl["right"] + 1.0, clamp_top, "ptap")
+    d.box("met1", mcl["bottom"][0], -1.8, mcl["bottom"][2], mcl["bottom"][3])
     hole = (pwell_ring[0] - 0.6, pwell_ring[1] - 0.6, pwell_ring[2] + 0.6, pwell_ring[3] + 0.6)
     deep = (hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
     outer = (deep[0] - 0.4, deep[1] - 0.4, deep[2] + 0.4, deep[3] + 0.4)
@@ -442,7 +504,10 @@ def main(path):
     d.vertical("met4", x, deep_ring[3] - 0.41, vdd_trunk, width=0.6)
     d.pad(x, vdd_trunk, "met3", "met4")
 
-    # TIA_OUT: p-well ring down to the trunk
+    # TIA_OUT: native sources and the p-well ring down to the trunk
+    x = mf["bottom"][0] + 0.35
+    d.pad(x, (mf["bottom"][1] + mf["bottom"][3]) / 2, "met1", "met3", height=0.4)
+    d.vertical("met3", x, out_trunk, mf["bottom"][3], width=0.5)
     x = pwell_ring[0] + 1.0
     d.via(x - 0.35, pwell_ring[1], x + 0.35, pwell_ring[1] + 0.41, "met1", "met3")
     d.vertical("met3", x, out_trunk, pwell_ring[1] + 0.41, width=0.6)

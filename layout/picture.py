@@ -27,7 +27,8 @@ def main():
     view.zoom_fit()
 
     # hide the implants and markers, which cover the devices
-    hidden = {(93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13), (235, 4), (64, 18)}
+    hidden = {(93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13), (235, 4), (64, 18),
+              (75, 20), (125, 20), (81, 60)}
     for node in view.each_layer():
         if (node.source_layer, node.source_datatype) in hidden:
             node.visible = False

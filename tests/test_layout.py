@@ -58,3 +58,22 @@ def test_missing_folder_fails(tmp_path):
     assert result.returncode != 0
     assert "no folder" in result.stderr
     assert not (tmp_path / "absent").exists()
+
+
+def test_the_mim_covers_no_device(tmp_path):
+    print("checking that the decoupling MIM stands over no diffusion or poly")
+    gds = tmp_path / "tia_core.gds"
+    assert draw(gds).returncode == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(layer, datatype):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+
+    plate = region(89, 44)
+    assert not plate.is_empty()
+    devices = region(65, 20) + region(65, 44) + region(66, 20)
+    overlap = plate & devices
+    print(f"MIM {plate.bbox()}, overlap {overlap.area()} dbu2")
+    assert overlap.is_empty()
