@@ -16,28 +16,32 @@ The GDS is a build product and is never committed.
 
 ## Floorplan
 
-The core is 123.5 x 99.7 um. The gain stage sits at the lower left. Its input device and cascode
-share one p-tap ring on VSS, with the PMOS current source and its mirror reference in an n-well
-ring on VDD above them. The 25 x 25 um MIM decoupling cap is placed above the PMOS. The feedback
-resistor and the load resistor follow to the right in their own p-tap ring, and the AGC shunts
-sit in a p-well over deep n-well beyond them. The injector fills the upper right. Its mirror
-units and cascodes stand in two rows in one n-well, and the bias and enable logic are placed above
-them, the PMOS in the same well and the NMOS in a p-tap ring of their own.
+The core is 137.2 x 99.7 um (13,687 um2). The gain stage sits at the lower left. Its input device
+and cascode share one p-tap ring on VSS, with the PMOS mirror reference and current source in an
+n-well ring on VDD above them, the reference at the left end. The source's gate filter stands to
+the left of both rings in a p-tap ring of its own, and the 50 x 50 um MIM that decouples the
+filtered gate (SRC_GATE) is placed above the PMOS, where it covers no device. The feedback
+resistor and the load resistor follow to the right of the gain stage in their own p-tap ring. The
+two native AGC shunts come next, in one thick-oxide area with a p-tap ring on VSS, and the
+overload clamp stands last, in a p-well over deep n-well. The injector fills the upper right. Its
+mirror units and cascodes stand in two rows in one n-well, and the bias and enable logic are placed
+above them, the PMOS in the same well and the NMOS in a p-tap ring of their own.
 
-Device buses run on met1. Vertical connections run on met2, and trunks and the injector's logic
-tracks run on met3. Met4 carries ITEST, the injector's IN riser, the VDD risers, the VSS strap and
-the MIM's top plate.
+Device buses run on met1. Vertical connections run on met2, and trunks, IBIAS and the injector's
+logic tracks run on met3. Met4 carries ITEST, the injector's IN riser, the VDD risers, the VSS
+strap, the two SRC_GATE risers and the MIM's top plate. The top plate is the only path between
+the filter and the source's gate bar.
 
 | Port | Layer | Place |
 |---|---|---|
 | IN | met3 | left end of the IN trunk above the resistors |
 | GATE | met2 | bottom edge, below the input device |
-| TIA_OUT | met3 | TIA_OUT trunk, below the deep n-well |
+| TIA_OUT | met3 | TIA_OUT trunk, below the clamp's deep n-well |
 | ITEST | met4 | right edge, level with the top of the cascode row |
 | INJ_EN | met3 | top right, logic track |
 | VCAS | met2 | bottom edge, below the cascode |
 | VCTL | met2 | bottom edge, below the shunts |
-| IBG | met4 | left edge, tab on the MIM's top plate |
+| IBG | met3 | left edge, level with the top of the gate filter |
 | IBI | met3 | top right, logic track |
 | VDD | met3 | right end of the VDD trunk |
 | VSS | met4 | bottom right corner of the VSS strap |
@@ -59,27 +63,63 @@ Each cascode is centred over its unit in the same order. The cascode bias replic
 top device are placed at the left end of the cascode row. Two n-tap strips run across the well
 between and above the rows, because the rows are otherwise more than 15 um from a tap (LU.3).
 
+The gate filter (100 kOhm) is eight res_high_po segments of 0.35 x 12.5 um in series, linked at
+alternate heads, so both of its ends come out at the top. It has no dummies, because its value only
+sets the corner of the filter.
+
+## Native shunts
+
+The feedback shunt (five fingers) and the load shunt (two fingers) are `nfet_03v3_nvt`, with
+4 x 0.5 um fingers on the substrate, their body on VSS through the group's p-tap ring. Magic
+extracts a gate as `nfet_03v3_nvt` only where three layers cover it, which the script draws:
+
+| Layer | GDS | Drawn |
+|---|---|---|
+| HVI (thick oxide) | 75/20 | whole group, 0.185 um past the tap ring |
+| LVTN (threshold-adjust mask) | 125/44 | 0.18 um past each device's diffusion |
+| LVID (3.3 V native marker) | 81/60 | 0.1 um past each device's diffusion |
+
+Without LVID the same gate extracts as `nfet_05v0_nvt`, and without LVTN as `nfet_g5v0d10v5`.
+HVNTM (125/20) is drawn 0.185 um past the diffusion, as Magic writes it for the kit's own native
+cells. Inside HVI the diffusion and the taps are thick-oxide layers, with rules of their own:
+
+| Rule | Kit's value | Drawn |
+|---|---|---|
+| gate length (poly.13) | 0.5 um | 0.5 um |
+| diffusion width (diff/tap.14) | 0.29 um | 4 um |
+| diffusion past the gate (poly.7) | 0.25 um | 0.31 um |
+| contact to gate (licon.11) | 0.055 um | 0.08 um |
+| HVI width (hvi.1) | 0.6 um | 8.9 um, one area |
+| HVI to a thin-oxide n-well (hvi.5) | 0.7 um | 1.5 um (the clamp's) |
+| HVNTM width and space (hvntm.1, hvntm.2) | 0.7 um | 2.3 um, 1.03 um |
+| thin to thick N diffusion (diff/tap.23) | 0.36 um | 6.5 um |
+| precision resistor to thick N device (rpm.9) | 0.585 um | 4.1 um |
+
+An n-well must never cross HVI without lying wholly inside it (nwell.9), so the clamp, which is a
+thin-oxide `nfet_01v8_lvt`, keeps its p-well and deep n-well outside the thick-oxide area.
+
 ## Changing a size
 
 Every device's size is a named constant just above the code that draws it, for example
-`INPUT_W, INPUT_L, INPUT_NF` for the input device, `RF_LENGTHS` for the four feedback segments
-and `UNIT_W, UNIT_L` for a mirror unit. Positions, rings and wells follow from the drawn extents,
+`INPUT_W, INPUT_L, INPUT_NF` for the input device, `RF_LENGTHS` for the four feedback segments,
+`FILTER_LENGTHS` for the gate filter, `DECAP_W, DECAP_L` for the MIM and `UNIT_W, UNIT_L` for a
+mirror unit. Positions, rings and wells follow from the drawn extents,
 so a resize is a one-line change. You must make the same change in the cell's schematic, and then
 rerun `make layout` and the core's sign-off, because LVS compares the sizes within 1%.
 
 ## Deep n-well junction
 
-Magic's C-only extraction models the overlap of the shunts' p-well with its deep n-well as a
-plain capacitance of 0.12 fF/um2 between TIA_OUT and VDD (13 fF for the 107 um2 p-well). The
-schematic's estimated capacitor for this junction was taken out of `agc_shunt` for that reason, so
-a run on the schematic (`--schematic`) no longer carries it.
+Magic's C-only extraction models the overlap of the clamp's p-well with its deep n-well as a
+plain capacitance of 0.12 fF/um2 between TIA_OUT and VDD (6 fF for the 51 um2 p-well). The
+schematic carries no capacitor for this junction, so a run on the schematic (`--schematic`) does
+not see it. The native shunts sit on the substrate and add no such junction.
 
 ## Verification
 
 The core has its own configuration, `signoff/tia_core.toml`, of kind analog, and you run it with:
 
     make layout
-    signoff run signoff/tia_core.toml -j 2
+    signoff run signoff/tia_core.toml -j 3
 
 It checks DRC in the kit's KLayout deck and in Magic's full rules, matches the layout against the
 schematic with Magic and netgen, extracts the core's capacitance, and runs the `core_ac` bench at
@@ -88,43 +128,74 @@ feeds the core from the project's bias cell with the buffer and the limiting amp
 stage as its load. The bias and the buffer are schematic fixtures there, so the rows judge the
 extracted core alone. The planted layout fault (`tests/faults/rf_link_wrong_end.patch`) joins the
 wrong heads of two feedback segments, and LVS refuses it. The channel's own R_F fault
-(`tests/faults/rf_segment_length.patch`) now slips the segment's length in the schematic and in
-the layout script together, and its build remakes the GDS, so row bw still catches it (189 MHz at
-tt against 300).
+(`tests/faults/rf_segment_length.patch`) slips the segment's length in the schematic and in the
+layout script together, and its build remakes the GDS. On a copy with that patch applied, `make
+layout` and the core's sign-off found DRC clean and LVS matched, with core_bw at 197 MHz at ss_hot
+against 300.
 
-| Check | Result |
-|---|---|
-| DRC | no violation |
-| LVS | 49 devices and 11 ports match |
-| core_zt (at least 70 dBOhm) | 72.0 to 74.8 dBOhm, lowest at ff_cold |
-| core_bw (at least 300 MHz) | 560 to 631 MHz, lowest at ss_hot |
-| layout fault | caught by LVS |
+The last run of the two commands above ended SIGNOFF PASS:
+
+| Check | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DRC, both decks | no violation | | |
+| LVS | 50 devices and 11 ports match | | |
+| core_zt (at least 70 dBOhm) | 73.55 dBOhm | 74.84 dBOhm | 72.02 dBOhm |
+| core_bw (at least 300 MHz) | 723 MHz | 645 MHz | 734 MHz |
+| layout fault | caught by LVS | | |
 
 In `signoff/preamp.toml` the core has its `layout` key, so every bench of the channel simulates
-the extracted core. The channel's `ac` bench (`signoff sim signoff/preamp.toml ac --corner C`)
-gives the following, with the schematic's figures from the same command with `--schematic`.
+the extracted core. The channel's `ac` bench was run as `signoff sim signoff/preamp.toml ac
+--corner C -j 2` at each corner, and again with `--schematic` for the schematic's figures:
 
 | Corner | zt, schematic | zt, extracted | bw, schematic | bw, extracted |
 |---|---|---|---|---|
-| tt | 72.56 dBOhm | 72.56 dBOhm | 703 MHz | 598 MHz |
-| ss_hot | 73.68 dBOhm | 73.67 dBOhm | 636 MHz | 540 MHz |
-| ss_cold | 73.28 dBOhm | 73.26 dBOhm | 721 MHz | 612 MHz |
-| ff_cold | 71.10 dBOhm | 71.10 dBOhm | 711 MHz | 623 MHz |
+| tt | 72.81 dBOhm | 72.80 dBOhm | 735 MHz | 654 MHz |
+| ss_hot | 74.07 dBOhm | 74.07 dBOhm | 664 MHz | 577 MHz |
+| ss_cold | 73.76 dBOhm | 73.75 dBOhm | 759 MHz | 657 MHz |
+| ff_cold | 71.32 dBOhm | 71.32 dBOhm | 728 MHz | 661 MHz |
 
-At tt the loop's least phase margin (`loop`) is 60.6 degrees extracted against 63.3 on the
-schematic, and the input-referred noise (`noise`) stays at 81.5 nA. The test read (`testmode`, 30
-mismatch samples at tt) comes to 3.18% at three sigma, against 2.74% on the schematic. At ss_hot
-the phase margin is 53.0 degrees and at ff_cold 67.1 degrees, both extracted. The power at tt
-(`power`) is 8.0 mW, as on the schematic.
+At tt the loop's least phase margin (`signoff sim signoff/preamp.toml loop --corner tt -j 2`)
+is 53.5 degrees extracted against 56.9 on the schematic.
 
-The bandwidth falls by 15% because the extraction adds about 84 fF on TIA_OUT, while the
-transimpedance does not move. Of the 44 fF between TIA_OUT and VDD, 13 fF is the p-well's junction
-and about 12 fF is the met1 of the PMOS source's interleaved source columns (a copy with those
-columns on li alone extracted 33 fF). The cascode node carries 21 fF to VSS.
+The whole channel's rows were also run on the extracted core at all four corners, as the clean
+run of `signoff run signoff/preamp.toml --only faults -j 3 --out build/preamp_faults`, which ends
+SIGNOFF PARTIAL because only the fault check was asked for. Its fault, the R_F segment slip, was
+caught by row bw (209 MHz at tt, 186 MHz at ss_hot). Every row that has a bench was met:
+
+| Row | Limit | Worst, extracted core | Where |
+|---|---|---|---|
+| zt | at least 70 dBOhm | 71.32 dBOhm | ff_cold |
+| bw | at least 300 MHz | 577 MHz | ss_hot |
+| bw_stretch | at least 435 MHz | 577 MHz | ss_hot |
+| noise | at most 100 nA rms | 75.2 nA rms | ss_hot |
+| agc_settle | at most 2 us | 0.916 us | ss_hot |
+| agc_overshoot | at most 10 % | 0.080 % | ff_cold |
+| agc_thd | at most 5 % | 3.42 % | ss_cold |
+| agc_headroom | at least 200 mV | 407 mV | ss_hot |
+| agc_in_headroom | at least 0 mV | 280 mV | ss_hot |
+| agc_onset | at least 30 uA | 35.6 uA | ss_cold, sample 6 |
+| agc_onset_margin | at least 0 uA | 21.7 uA | ss_hot, sample 4 |
+| agc_powerup | at most 20 mV | 12.3 mV | ss_cold, sample 20 |
+| test_read | within 5 % | 3.60 % | ss_cold, 3 sigma of 30 samples |
+| test_agc_idle | at most 10 mV | 0.452 mV | ss_hot, sample 23 |
+| pm | at least 45 deg | 49.9 deg | ss_hot |
+| power | at most 15 mW | 6.98 mW | tt |
+| func | at least 45 mV | 69.1 mV | ss_cold |
+| func_overload | at least 50 % | 92.8 % | tt |
+| startup | at most 5 us | 1.99 us | ss_cold |
+| li_eye | at least 40 mV | 69.2 mV | tt, sample 15 |
+| li_eye_overload | at least 40 mV | 299 mV | ss_hot |
+
+The rows of the Python model and of the test-mode sequencer (model_bw, dr_stretch and the four
+logic rows) have no bench yet and were not measured.
+
+The bandwidth falls by 11% at tt because the extraction adds about 79 fF on TIA_OUT, while the
+transimpedance does not move. Of that, 36 fF is to VDD (6 fF of it the clamp's p-well junction),
+12 fF to the cascode node, 11 fF to SRC_GATE and 10 fF to VSS.
 
 ## Limits
 
 Only capacitance is extracted, so the wiring's resistance is not simulated. Antenna and density
-rules are not run. The upper n-tap strip in the injector is tied on li alone. The transient
-benches (`agc`, `chan`, `chan_ovl`) have not been run on the extracted core,
-and the test read has been run on it at tt only.
+rules are not run. The upper n-tap strip in the injector is tied on li alone. The crossings
+(`signoff/crossings.toml`) simulate the schematics alone, and the 300-sample test read has not
+been run on the present extracted core.
