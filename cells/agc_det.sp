@@ -24,20 +24,33 @@ xmrl VDD IDLE VSS sky130_fd_pr__res_high_po w=1.41 l=172
 * dominant pole
 xcidle IDLE VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* reference follower: idle level plus one PMOS Vgs, a copy of the peak follower
-xmfr VSS IDLE REF REF sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2
+* threshold: the reference follower sees IDLE divided by 7/10 in matched units of
+* res_high_po, so the AGC engages once TIA_OUT's negative peak falls 3/10 of its idle
+* level, about 0.24 V at tt. The idle level is the input device's Vgs, which also
+* sets how far TIA_OUT can fall before the cascode leaves saturation, so the onset
+* follows the linear range over corners. The string draws about 1.6 uA from the
+* replica, which moves IDLE by about 1 mV
+xrt1 IDLE tap1 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrt2 tap1 tap2 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrt3 tap2 threshold VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrb1 threshold bot1 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrb2 bot1 bot2 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrb3 bot2 bot3 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrb4 bot3 bot4 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrb5 bot4 bot5 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrb6 bot5 bot6 VSS sky130_fd_pr__res_high_po w=0.69 l=100
+xrb7 bot6 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=100
+
+* reference follower, a copy of the peak follower. Standard-threshold followers keep
+* DET and REF high enough for the integrator's NMOS pair at ff, 85 C, 1.71 V
+xmfr VSS threshold REF REF sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2
 + ad=0.73 as=1.45 pd=5.8 ps=11.6
 
 * peak follower: sinks hard on a falling TIA_OUT and holds its negative peak on cpk.
 * Its 1 uA bias is also the droop between peaks, 2 mV/ns on 0.5 pF, so a 100 mV
 * excursion decays in about 50 ns
-xmfp VSS TIA_OUT peak peak sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 nf=2
+xmfp VSS TIA_OUT DET DET sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2
 + ad=0.73 as=1.45 pd=5.8 ps=11.6
-xcpk peak VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xcpk DET VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* Set the threshold with 1 uA across this resistor, which lifts DET above the peak.
-* It puts the AGC onset (DC photocurrent at DET = REF) near 50 uA at tt and 38 uA
-* at ss, -40 C, which keeps every mismatch sample above 30 uA, and it also sets the
-* 100 MHz swing at which the AGC regulates
-xrth DET peak VSS sky130_fd_pr__res_high_po w=0.35 l=165
 .ends
