@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout layout-picture crossings test-read-300 channel overload stimulus pad-cap plots clean
+.PHONY: all test unit signoff layout layout-picture crossings test-read-300 onset-300 channel overload stimulus pad-cap plots clean
 
 all: test
 
@@ -28,13 +28,22 @@ crossings:
 	  $(SIGNOFF) run signoff/crossings.toml -j $(JOBS) --out build/crossings -v
 
 # the test read with 300 mismatch samples at each corner, recorded in runs/test_read_300.md
-test-read-300:
+test-read-300: layout
 	bash scripts/record.sh runs/test_read_300.md "make test-read-300" \
 	  --attach build/test_read_300/tt/spec/table.md --attach build/test_read_300/ss_hot/spec/table.md \
 	  --attach build/test_read_300/ss_cold/spec/table.md --attach build/test_read_300/ff_cold/spec/table.md -- \
 	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
 	    $(SIGNOFF) sim $(CONFIG) testmode --corner $$corner --samples 300 -j $(JOBS) \
 	      --out build/test_read_300/$$corner || status=1; done; exit $$status'
+
+# the AGC onset with 300 mismatch samples at each corner, recorded in runs/onset_300.md
+onset-300: layout
+	bash scripts/record.sh runs/onset_300.md "make onset-300" \
+	  --attach build/onset_300/tt/spec/table.md --attach build/onset_300/ss_hot/spec/table.md \
+	  --attach build/onset_300/ss_cold/spec/table.md --attach build/onset_300/ff_cold/spec/table.md -- \
+	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim $(CONFIG) onset --corner $$corner --samples 300 -j $(JOBS) \
+	      --out build/onset_300/$$corner || status=1; done; exit $$status'
 
 # the core's layout, drawn by a klayout.db script
 layout:

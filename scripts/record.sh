@@ -34,7 +34,7 @@ temporary=$(mktemp "$(dirname "$record")/.record.XXXXXX")
 {
   echo "# Record of \`$title\`"
   echo
-  echo "Exit status $status after $seconds s, from the schematic. Lines below are the run's own verdicts."
+  echo "Exit status $status after $seconds s. Lines below are the run's own verdicts; a row \"met on the schematic\" was simulated on the schematic, any other on the extracted core."
   echo
   echo '```'
   grep -aE '^(row |PASS|FAIL|ERROR|SIGNOFF|[a-z_]+ [a-z_]+( mismatch)?: |\s+(fail|error|pass|ok|met|missed) )' "$log" \
