@@ -15,8 +15,8 @@ rhold hold_drive agc_hold 1k
 
 * A second integrator, driven with about 0.1 V of error from a resistor string, reads
 * the ceiling of VCTL. Its bias is 20 uA drawn by a resistor, and its IDLE input sits
-* low so that the power-up hold has released.
-xceiling error_low error_high 0 error_low ceiling vdd 0 ceiling_bias agc_int
+* on VSS so that the power-up hold has released.
+xceiling error_low error_high 0 0 ceiling vdd 0 ceiling_bias agc_int
 xrbias ceiling_bias 0 0 sky130_fd_pr__res_high_po w=0.69 l=110
 xrtop vdd error_high 0 sky130_fd_pr__res_high_po w=0.69 l=60
 xrmid error_high error_low 0 sky130_fd_pr__res_high_po w=0.69 l=7

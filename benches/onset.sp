@@ -13,7 +13,7 @@ vhold hold_drive 0 {vdd}
 rhold hold_drive agc_hold 1k
 
 .control
-dc iph 0 160u 1u
+dc iph 0 160u 2u
 
 * onset: the photocurrent at which DET falls to REF
 let error = v(xdut.xchannel.det) - v(xdut.xchannel.ref)

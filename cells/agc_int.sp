@@ -70,4 +70,11 @@ xmiv startup delayed VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmpu VCTL startup VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* lift DET to VDD until the delay has run out. The peak detector otherwise holds the dip
+* of TIA_OUT during start-up and recovers at only 2 mV/ns, which at ss, -40 C outlasted
+* the delay and wound VCTL up to 0.6 V. Once released, the peak follower pulls DET down
+* to its true level within nanoseconds
+xmlift DET delayed VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

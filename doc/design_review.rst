@@ -129,8 +129,11 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - The AGC onset ran from 18.6 uA at ss_cold to 39 uA at ff_cold, because the replica carried
        only its bias, and with mismatch the AGC engaged with no light.
      - The replica is the whole gain stage at 1/24 (input device, cascode, current source and
-       load), and a larger threshold resistor puts the onset near 52 uA at tt.
-     - ``onset`` (rows agc_onset, agc_onset_margin), 30 mismatch samples at every corner.
+       load). The threshold is a resistor ratio of its idle level (the reference follower sees
+       7/10 of IDLE), so the onset follows the TIA's linear range: 40 to 62 uA over the corners
+       and crossings.
+     - ``onset`` (rows agc_onset, agc_onset_margin), 30 mismatch samples at every corner, and at
+       the crossings; ``make onset-300``.
    * - D4
      - high
      - ``chan`` at ss_cold: VCTL wound up to 1.24 V while the bias started and was still 0.90 V at
@@ -161,8 +164,11 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - The buffer's source gets headroom (zt at that crossing rises to 71.05 dBOhm), the gain
        stage's source gate is filtered and the buffer's source degenerated (noise at most
        83.6 nA).
-     - ``signoff/crossings.toml`` (rows zt, bw, noise, test_read, test_agc_idle at four
-       crossings), in CI and recorded by ``make crossings``.
+       At ff, 85 C, 1.71 V the AGC onset sat above the TIA's linear range, which the threshold
+       ratio of D3 mends.
+     - ``signoff/crossings.toml``, on the drawn core, in CI and recorded by ``make crossings``:
+       rows zt, bw, noise, test_read, test_agc_idle, the AGC rows (agc_onset_margin holds the
+       failing case), pm, li_eye and startup at four crossings.
    * - D8
      - medium
      - The test read's systematic error is +1.8% at ss_cold and +3.35% at ss, -40 C with

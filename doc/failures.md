@@ -130,6 +130,29 @@ device, cascode, current source and load), and the threshold resistor sets the o
 at tt. The `onset` bench holds the AGC, sweeps DC light, and reads the onset and the photocurrent
 at which the gain to OUT has fallen by 10%.
 
+## AGC onset above the linear range at ff, 85 C, 1.71 V
+With the threshold set by 1 uA of bias across a resistor, the onset followed the bias current,
+which rises at high temperature and with low passives. At the crossing ff, 85 C, 1.71 V with
+passives low it reached 76.7 uA, while the full-gain TIA left its linear range at 68 uA. There the
+idle TIA_OUT (the input device's Vgs) is only 0.72 V, and the cascode leaves saturation about
+0.28 V below it. The threshold is now a resistor ratio of the replica's idle level: the reference
+follower sees 7/10 of IDLE, so the AGC engages when TIA_OUT's negative peak has fallen 3/10 of its
+idle level. That level shrinks where the linear range shrinks, and the onset now runs from 40 uA
+(ss_hot) to 62 uA (ss, -40 C with passives low), 14 uA under the linear limit at the worst
+crossing. The follower's sigma over 30 samples fell from about 3 uA to about 1 uA.
+
+## Integrator starved by the lower reference
+The divided reference brought DET and REF down to 0.56 V at ff, 85 C, 1.71 V, too low for the
+integrator's NMOS pair and its tails. VCTL slewed at 0.26 V/us and was still 109 mV from balance at
+3 us. The two followers are now `pfet_01v8`, whose larger Vsg lifts both inputs by about 0.25 V.
+
+## Integrator error at ss, 85 C
+With the standard-threshold followers the loop settled 5.1 mV (ss_hot) and 5.9 mV (ss, 85 C with
+passives low) from balance, just outside the 5 mV that the `agc` bench allows. VCTL sits highest
+there, near 1.28 V, and the output mirror's current balance moves with it. The pair's degeneration
+is now 6 kOhm instead of 10 kOhm, which raises its transconductance and brings the error under
+5 mV, and the loop still settles with under 2% of overshoot.
+
 ## AGC wound up at power-up
 While the bias started at ss, -40 C, TIA_OUT sat at VDD from 1.0 to 2.5 us, the detector read that
 as light, and VCTL wound up to 1.24 V at 3 us and was still 0.90 V at 4.8 us. An unbiased replica
