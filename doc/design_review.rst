@@ -140,14 +140,16 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        4.8 us, so row func was read while the AGC released.
      - ``agc_int`` clamps VCTL until the replica's output (IDLE) has come down from VDD, which
        needs both the bias and the cascode gate, and for about 0.5 us after that, while
-       TIA_OUT settles.
-     - ``powerup`` (row agc_powerup), 30 mismatch samples at every corner; ``chan`` (row func).
+       TIA_OUT settles. DET is lifted to VDD over the same time, so the detector does not hold
+       the start-up dip as light.
+     - ``powerup`` (rows agc_powerup, agc_idle), 30 mismatch samples at every corner and
+       crossing; ``chan`` (row func).
    * - D5
      - high
      - ``agc``: IN reached 1.845 V at ss_hot (VDD 1.71 V) while the AGC acquired, which
        forward-biases the photodiode and the pad's ESD diode.
      - A wider overload clamp (8 um) and the stronger native shunts keep IN well under VDD.
-     - ``agc`` (row agc_in_headroom) at every corner.
+     - ``agc`` (row agc_in_headroom) at every corner and crossing.
    * - D6
      - high
      - The limiting amplifier's input stage takes its reference from a fixed divider, while OUT

@@ -2,9 +2,10 @@
 
 The preamplifier converts the photocurrent of a 0.6 pF PIN photodiode into a voltage at OUT for
 an on-chip limiting amplifier, at 622 Mbit/s. Photocurrent flows into IN and pulls OUT down. The
-figures below come from the CI's `signoff run signoff/preamp.toml` on the schematic (junction areas
-and estimated wire loads, no extracted layout yet), except the ITEST levels, which come from the
-injector's own block check; the README's table gives each row's worst value and its corner.
+figures below come from the CI's `signoff run signoff/preamp.toml`, with the drawn core (gain
+stage, feedback resistor, AGC shunts and injector) taken from Magic's extraction of its layout and
+the other blocks from their schematics. The ITEST levels come from the injector's own block check.
+The README's table gives each row's worst value and its corner.
 
 ## Operating conditions
 
@@ -21,17 +22,19 @@ injector's own block check; the README's table gives each row's worst value and 
 
 With TEST_EN low (`preamp`) the injector is off and the AGC is free. For small signals the AGC is
 idle (VCTL near VSS), and the channel has its full transimpedance of about 4.2 kOhm at tt. The
-detector compares the negative peak of TIA_OUT with a replica of the whole gain stage, so the AGC
-begins to act at a DC photocurrent of about 52 uA at tt (the `onset` bench), above 1.5 times the
-20 uA pp of the sensitivity case and below the photocurrent at which the full-gain TIA leaves its
-linear range. For a 2 mA pp input at 100 MHz the AGC regulates OUT to 0.27 to 0.32 V pp within
-1 us, with no overshoot of VCTL, and VCTL settles 0.4 V or more below its ceiling. During that
-acquisition IN stays at least 0.28 V below VDD, so the photodiode stays reverse biased and the
+detector compares the negative peak of TIA_OUT with 7/10 of the idle level of a replica of the
+whole gain stage. The AGC therefore begins to act at a DC photocurrent of about 48 uA at tt (the
+`onset` bench, 40 to 60 uA over the corners and mismatch). That is above 1.5 times the 20 uA pp of
+the sensitivity case and below the photocurrent at which the full-gain TIA leaves its linear
+range. For a 2 mA pp input at 100 MHz the AGC regulates OUT to 0.28 to 0.31 V pp within 0.7 us,
+with under 2% overshoot of VCTL, and VCTL settles 0.39 V or more below its ceiling. During that
+acquisition IN stays at least 0.27 V below VDD, so the photodiode stays reverse biased and the
 pad's ESD diodes stay off.
 
 The bias starts by itself from supply ramps of 1 us and 100 us, and settles within 2 us of the end
 of the ramp at every corner. The AGC is held idle until about 0.5 us after the gain stage has its
-bias, so VCTL stays at its idle level through the start-up.
+bias, and the detector is reset over the same time, so VCTL stays within 5 mV of its idle level
+through the start-up.
 
 ## Test mode for wafer sort
 
@@ -55,6 +58,8 @@ the same die, at mean plus three standard deviations over mismatch. The step mov
 
 ## Known limits of this version
 
-The THD at OUT with the AGC settled on 2 mA pp at 100 MHz is 2.1% at tt and reaches 4.0% at ss,
--40 C, within the specification's 5%. The core is not drawn yet, the sequencer and the Python model are not built,
-and `signoff/pending` lists every open row.
+The THD at OUT with the AGC settled on 2 mA pp at 100 MHz is 2.0% at tt and reaches 3.4% at
+ff_cold, and 4.3% at the crossing ff, 85 C, 1.71 V with passives low, within the specification's
+5%. Only the core is drawn. The detector, integrator, bias and buffer are simulated from their
+schematics, the sequencer and the Python model are not built, and `signoff/pending` lists every
+open row.

@@ -164,6 +164,16 @@ the stage comes up and the detector holds that dip as a peak. It was back at its
 4 us, so the row passed and hid it. The release now waits about 0.5 us more (280 kOhm and 2 pF),
 and VCTL no longer leaves its idle level at any corner.
 
+## Detector recovery outlasted the power-up delay
+With the standard-threshold followers DET idles near 1.68 V at ss, -40 C, and after the start-up
+dip of TIA_OUT the peak detector climbs back at 2 mV/ns. In 11 of 120 mismatch samples (the
+drawn core, ss, -40 C) the 0.5 us delay ran out first, DET was still under REF, and VCTL rose to
+0.59 V before it came back, 184 mV above its idle level at 3.9 us. A PMOS in `agc_int` now lifts
+DET to VDD while the delay lasts, and it lets go after the clamp on VCTL. The peak follower then
+pulls DET down to the true peak within nanoseconds. The `agc` bench's copy of the integrator,
+which reads the ceiling, had its IDLE input on its DET node, where the lift latched it; its IDLE
+is now on VSS.
+
 ## Channel bench measured before the bias had started
 The first `chan` bench started its PRBS7 at 2 us, 1 us after the supply ramp. At ss, -40 C the bias
 takes up to 2 us after the ramp, so the pattern was lost. The pattern now starts at 4 us.
@@ -267,10 +277,12 @@ capacitances, but no fixture change cleared all seeds. The read is a DC measurem
 now takes it from two operating points with the AGC held, and has no transient. `make
 test-read-300` runs it with 300 samples at every corner.
 
-## AGC integrator without headroom at ss, -40 C with passives low (open)
-At ss, -40 C, 1.71 V with passives low, the integrator's PMOS diode loads take 1.32 V, so the
-input pair's drains sit at 0.39 V over sources at 0.34 V, and the pair runs in triode. With no
-light, VCTL then rests where mismatch puts it. It rested at 0.87 V and 1.43 V in two samples, and
-at 1.43 V the feedback shunt conducts and the 10 MHz transimpedance fell by 12%. The test-mode
-bench now holds the AGC for its .ac reference as well as for the read. The integrator itself is
-not mended yet, and the datasheet's reading V0 with TEST_EN low would see the same shift.
+## AGC integrator without headroom at ss, -40 C with passives low
+At ss, -40 C, 1.71 V with passives low, the integrator's PMOS diode loads took 1.32 V, so the
+input pair's drains sat at 0.39 V over sources at 0.34 V, and the pair ran in triode. With no
+light, VCTL then rested where mismatch put it. It rested at 0.87 V and 1.43 V in two samples, and
+at 1.43 V the feedback shunt conducted and the 10 MHz transimpedance fell by 12%. The test-mode
+bench holds the AGC for its .ac reference as well as for the read. The loads are now
+`pfet_01v8_lvt` (see "Integrator input pair out of saturation at ss, -40 C"), and row agc_idle of
+the crossings configuration holds VCTL at rest under 100 mV in 30 mismatch samples at every
+crossing. Its highest value is 81 mV, at this crossing.
