@@ -157,37 +157,9 @@ the extracted core. The channel's `ac` bench was run as `signoff sim signoff/pre
 At tt the loop's least phase margin (`signoff sim signoff/preamp.toml loop --corner tt -j 2`)
 is 53.5 degrees extracted against 56.9 on the schematic.
 
-The whole channel's rows were also run on the extracted core at all four corners, as the clean
-run of `signoff run signoff/preamp.toml --only faults -j 3 --out build/preamp_faults`, which ends
-SIGNOFF PARTIAL because only the fault check was asked for. Its fault, the R_F segment slip, was
-caught by row bw (209 MHz at tt, 186 MHz at ss_hot). Every row that has a bench was met:
-
-| Row | Limit | Worst, extracted core | Where |
-|---|---|---|---|
-| zt | at least 70 dBOhm | 71.32 dBOhm | ff_cold |
-| bw | at least 300 MHz | 577 MHz | ss_hot |
-| bw_stretch | at least 435 MHz | 577 MHz | ss_hot |
-| noise | at most 100 nA rms | 75.2 nA rms | ss_hot |
-| agc_settle | at most 2 us | 0.916 us | ss_hot |
-| agc_overshoot | at most 10 % | 0.080 % | ff_cold |
-| agc_thd | at most 5 % | 3.42 % | ss_cold |
-| agc_headroom | at least 200 mV | 407 mV | ss_hot |
-| agc_in_headroom | at least 0 mV | 280 mV | ss_hot |
-| agc_onset | at least 30 uA | 35.6 uA | ss_cold, sample 6 |
-| agc_onset_margin | at least 0 uA | 21.7 uA | ss_hot, sample 4 |
-| agc_powerup | at most 20 mV | 12.3 mV | ss_cold, sample 20 |
-| test_read | within 5 % | 3.60 % | ss_cold, 3 sigma of 30 samples |
-| test_agc_idle | at most 10 mV | 0.452 mV | ss_hot, sample 23 |
-| pm | at least 45 deg | 49.9 deg | ss_hot |
-| power | at most 15 mW | 6.98 mW | tt |
-| func | at least 45 mV | 69.1 mV | ss_cold |
-| func_overload | at least 50 % | 92.8 % | tt |
-| startup | at most 5 us | 1.99 us | ss_cold |
-| li_eye | at least 40 mV | 69.2 mV | tt, sample 15 |
-| li_eye_overload | at least 40 mV | 299 mV | ss_hot |
-
-The rows of the Python model and of the test-mode sequencer (model_bw, dr_stretch and the four
-logic rows) have no bench yet and were not measured.
+The whole channel's rows on the extracted core, at the four corners and at the crossings, are in
+the README's results table, from `signoff run signoff/preamp.toml` and `signoff run
+signoff/crossings.toml`. The R_F segment slip is caught there by row bw.
 
 The bandwidth falls by 11% at tt because the extraction adds about 79 fF on TIA_OUT, while the
 transimpedance does not move. Of that, 36 fF is to VDD (6 fF of it the clamp's p-well junction),
@@ -196,6 +168,6 @@ transimpedance does not move. Of that, 36 fF is to VDD (6 fF of it the clamp's p
 ## Limits
 
 Only capacitance is extracted, so the wiring's resistance is not simulated. Antenna and density
-rules are not run. The upper n-tap strip in the injector is tied on li alone. The crossings
-(`signoff/crossings.toml`) simulate the schematics alone, and the 300-sample test read has not
-been run on the present extracted core.
+rules are not run. The upper n-tap strip in the injector is tied on li alone. Only the core is
+drawn, so the wiring between the core and the detector, integrator and buffer is neither drawn nor
+estimated.
