@@ -34,10 +34,13 @@ temporary=$(mktemp "$(dirname "$record")/.record.XXXXXX")
 {
   echo "# Record of \`$title\`"
   echo
-  echo "Exit status $status after $seconds s. Lines below are the run's own verdicts; a row \"met on the schematic\" was simulated on the schematic, any other on the extracted core."
+  echo "Exit status $status after $seconds s. Lines below are the run's own verdicts. The sign-off says"
+  echo "\"on the schematic\" whenever a block is simulated from its schematic, and each run's last line"
+  echo "names those blocks (\"Schematic of ...\"); a block not named there, such as the drawn core, was"
+  echo "simulated from its extraction."
   echo
   echo '```'
-  grep -aE '^(row |PASS|FAIL|ERROR|SIGNOFF|[a-z_]+ [a-z_]+( mismatch)?: |\s+(fail|error|pass|ok|met|missed) )' "$log" \
+  grep -aE '^(row |Not a sign-off|PASS|FAIL|ERROR|SIGNOFF|[a-z_]+ [a-z_]+( mismatch)?: |\s+(fail|error|pass|ok|met|missed|note:) )' "$log" \
     || echo "(no verdict lines: see the command's output)"
   echo '```'
   for file in "${attachments[@]}"; do
