@@ -126,8 +126,8 @@ The first detector's replica of the input device carried only its bias current, 
 device also carries the load resistor's current. The AGC onset (DC photocurrent at DET = REF with
 the AGC held) then ran from 18.6 uA at ss, -40 C to 39 uA at ff, -40 C, and with mismatch the AGC
 engaged with no light in some samples. The replica is now the whole gain stage at 1/24 (input
-device, cascode, current source and load), and the threshold resistor sets the onset near 52 uA
-at tt. The `onset` bench holds the AGC, sweeps DC light, and reads the onset and the photocurrent
+device, cascode, current source and load). A threshold resistor with 1 uA across it first set the
+onset near 52 uA at tt (see the next note for its replacement). The `onset` bench holds the AGC, sweeps DC light, and reads the onset and the photocurrent
 at which the gain to OUT has fallen by 10%.
 
 ## AGC onset above the linear range at ff, 85 C, 1.71 V

@@ -1,11 +1,15 @@
 # Record of `make crossings`
 
-Exit status 0 after 242 s. Lines below are the run's own verdicts; a row "met on the schematic" was simulated on the schematic, any other on the extracted core.
+Exit status 0 after 257 s. Lines below are the run's own verdicts. The sign-off says
+"on the schematic" whenever a block is simulated from its schematic, and each run's last line
+names those blocks ("Schematic of ..."); a block not named there, such as the drawn core, was
+simulated from its extraction.
 
 ```
 PASS  lock         1 of 1 items passed, 0 s
         pass files: 0 of 1 locked files are missing or changed
-PASS  spec         17 of 17 items passed, 241 s
+        note: this configuration includes no locked *.limits.toml, so its limits are its own
+PASS  spec         17 of 17 items passed, 255 s
         pass zt: 71.03217 dBohm (at least 70) at ss_cold_rlow; 4 values from 71.032 to 73.843
         pass bw: 509.138 MHz (at least 300) at ff_hot_low; 4 values from 509.14 to 765.53
         pass noise: 84.21975 nA rms (at most 100) at ss_hot_rlow; 4 values from 55.886 to 84.22
@@ -23,6 +27,10 @@ PASS  spec         17 of 17 items passed, 241 s
         pass pm: 51.4412 deg (at least 45) at ss_cold_rlow; 4 values from 51.441 to 63.238
         pass li_eye: 72.7531 mV (at least 40) at ss_hot_rlow; 4 values from 72.753 to 203.94
         pass startup: 1.480254 us (at most 5) at ss_cold_rlow; 4 values from 0.097788 to 1.4803
+        note: bias, agc_det, agc_int, buf: simulated from the SPICE netlist, with no layout extracted
+        note: agc_int, bias, agc_det, buf: simulated from the SPICE netlist, with no layout extracted
+        note: sky130_fd_sc_hd__inv_2, bias, agc_det, agc_int, buf: simulated from the SPICE netlist, with no layout extracted
+        note: bias: simulated from the SPICE netlist, with no layout extracted
 SIGNOFF PASS crossings: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
 ```
 
