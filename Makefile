@@ -27,23 +27,24 @@ crossings:
 	bash scripts/record.sh runs/crossings.md "make crossings" --attach build/crossings/spec/table.md --attach build/crossings/spec/values.csv -- \
 	  $(SIGNOFF) run signoff/crossings.toml -j $(JOBS) --out build/crossings -v
 
-# the test read with 300 mismatch samples at each corner, recorded in runs/test_read_300.md
-test-read-300: layout
-	bash scripts/record.sh runs/test_read_300.md "make test-read-300" \
-	  --attach build/test_read_300/tt/spec/table.md --attach build/test_read_300/ss_hot/spec/table.md \
-	  --attach build/test_read_300/ss_cold/spec/table.md --attach build/test_read_300/ff_cold/spec/table.md -- \
+# a bench with 300 mismatch samples at each corner, recorded in runs/
+# $(1) bench, $(2) record and build folder name, $(3) make target
+define mismatch_300
+	bash scripts/record.sh runs/$(2).md "make $(3)" \
+	  --attach build/$(2)/tt/spec/table.md --attach build/$(2)/ss_hot/spec/table.md \
+	  --attach build/$(2)/ss_cold/spec/table.md --attach build/$(2)/ff_cold/spec/table.md -- \
 	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
-	    $(SIGNOFF) sim $(CONFIG) testmode --corner $$corner --samples 300 -j $(JOBS) \
-	      --out build/test_read_300/$$corner || status=1; done; exit $$status'
+	    $(SIGNOFF) sim $(CONFIG) $(1) --corner $$corner --samples 300 -j $(JOBS) \
+	      --out build/$(2)/$$corner || status=1; done; exit $$status'
+endef
 
-# the AGC onset with 300 mismatch samples at each corner, recorded in runs/onset_300.md
+# the test read, recorded in runs/test_read_300.md
+test-read-300: layout
+	$(call mismatch_300,testmode,test_read_300,test-read-300)
+
+# the AGC onset, recorded in runs/onset_300.md
 onset-300: layout
-	bash scripts/record.sh runs/onset_300.md "make onset-300" \
-	  --attach build/onset_300/tt/spec/table.md --attach build/onset_300/ss_hot/spec/table.md \
-	  --attach build/onset_300/ss_cold/spec/table.md --attach build/onset_300/ff_cold/spec/table.md -- \
-	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
-	    $(SIGNOFF) sim $(CONFIG) onset --corner $$corner --samples 300 -j $(JOBS) \
-	      --out build/onset_300/$$corner || status=1; done; exit $$status'
+	$(call mismatch_300,onset,onset_300,onset-300)
 
 # the core's layout, drawn by a klayout.db script
 layout:

@@ -14,7 +14,7 @@ xmt2 src2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * degenerated pair: 6 kOhm between the sources slows the loop enough to settle in
-* under 1 us with no overshoot, while the full 20 uA still slews the integrator. More
+* under 1 us with under 2% overshoot, while the full 20 uA still slews the integrator. More
 * degeneration left 5 mV of error at ss, 85 C, where VCTL sits highest
 xmi1 left REF src1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -33,8 +33,8 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - high
      - A slow detector decay with a fast loop overshoots; a slow loop misses 2 us.
      - The peak detector droops at 2 mV/ns (1 uA on 0.5 pF), which clears a 100 mV excursion in
-       about 50 ns. The integrator is a degenerated pair (0.1 mS) on 8 pF, which slews at
-       2.5 V/us and settles with no overshoot.
+       about 50 ns. The integrator is a degenerated pair (6 kOhm) on 8 pF, which slews at
+       2.5 V/us and settles with under 2% overshoot.
      - ``agc`` (rows agc_settle, agc_overshoot) at every corner; ``chan_ovl``.
    * - R4
      - high

@@ -38,13 +38,17 @@ def test_every_port_is_labelled_on_a_pin_layer(tmp_path):
     assert not list(tmp_path.glob("*.part"))
 
 
-def test_every_vertex_is_on_the_grid(tmp_path):
-    print("checking the 5 nm grid")
+def drawn(tmp_path):
     gds = tmp_path / "tia_core.gds"
     assert draw(gds).returncode == 0
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.top_cell()
+    return layout, layout.top_cell()
+
+
+def test_every_vertex_is_on_the_grid(tmp_path):
+    print("checking the 5 nm grid")
+    layout, top = drawn(tmp_path)
     for index in layout.layer_indexes():
         for shape in top.shapes(index).each():
             box = shape.bbox()
@@ -62,11 +66,7 @@ def test_missing_folder_fails(tmp_path):
 
 def test_the_mim_covers_no_device(tmp_path):
     print("checking that the decoupling MIM stands over no diffusion or poly")
-    gds = tmp_path / "tia_core.gds"
-    assert draw(gds).returncode == 0
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
+    layout, top = drawn(tmp_path)
 
     def region(layer, datatype):
         return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
