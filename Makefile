@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout layout-picture crossings test-read-300 onset-300 channel overload stimulus pad-cap plots clean
+.PHONY: all test unit signoff layout layout-picture crossings test-read-300 onset-300 channel overload stimulus pad-cap plots results clean
 
 all: test
 
@@ -76,6 +76,11 @@ pad-cap:
 # figures for the README, from the tt runs of the last whole sign-off
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/preamp/spec doc
+
+# the README's and the datasheet's tables, from the last whole sign-off
+results:
+	$(PYTHON) scripts/results.py $(CONFIG) build/signoff/preamp --readme README.md --datasheet doc/datasheet.md \
+	  --command "signoff run $(CONFIG) -j $(JOBS)"
 
 clean:
 	rm -rf build .pytest_cache

@@ -20,6 +20,13 @@ print zt_ohm
 
 * output noise integrated over the band; the sparse solver, because KLU breaks .noise
 noise v(out) iph dec 40 1meg 450meg 1
+
+* keep the densities for the datasheet's plot
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
+
 setplot noise2
 let in_rms_na = onoise_total / $zt * 1e9
 let out_rms_uv = onoise_total * 1e6

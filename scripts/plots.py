@@ -41,6 +41,18 @@ def response(folder, output):
     save(output / "response_tt.png", "Transimpedance at OUT, tt, AGC idle", "frequency (Hz)", "|Z_t| (dBOhm)", draw)
 
 
+def noise(folder, output):
+    table = read_table(folder / "noise" / "tt" / "noise_density.txt")
+    frequency = table.scale
+    density = table.column("inoise_spectrum")
+
+    def draw(axes):
+        axes.semilogx(frequency, density * 1e12)
+        axes.set_ylim(bottom=0)
+
+    save(output / "noise_tt.png", "Input-referred noise density, tt, AGC idle", "frequency (Hz)", "noise (pA/rtHz)", draw)
+
+
 def acquisition(folder, output):
     table = read_table(folder / "agc" / "tt" / "vctl.txt")
     time = table.scale
@@ -49,30 +61,45 @@ def acquisition(folder, output):
          lambda axes: axes.plot(time * 1e6, control))
 
 
-def eye(folder, output, start):
-    table = read_table(folder / "chan" / "tt" / "eye.txt")
+def eye(folder, output, bench, start, name, title):
+    table = read_table(folder / bench / "tt" / "eye.txt")
     time = table.scale
     signal = table.column("v(out)")
     keep = time >= start
-    phase = np.mod(time[keep] - start, 2 * BIT)
-    save(output / "eye_tt.png", "Eye at OUT, 20 uA pp PRBS7, tt", "time in two unit intervals (ns)", "OUT (mV)",
-         lambda axes: axes.plot(phase * 1e9, signal[keep] * 1e3, ",", alpha=0.5))
+    if not keep.any():
+        raise MeasureError(f"{bench}: no samples after {start} s")
+    window = np.floor((time[keep] - start) / (2 * BIT))
+    phase = time[keep] - start - window * 2 * BIT
+
+    # draw each two-interval trace as its own line
+    def draw(axes):
+        for index in np.unique(window):
+            chosen = window == index
+            axes.plot(phase[chosen] * 1e9, signal[keep][chosen] * 1e3, color="tab:blue", linewidth=0.6, alpha=0.4)
+
+    save(output / name, title, "time in two unit intervals (ns)", "OUT (mV)", draw)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", type=Path, help="the spec folder of a sign-off run that holds ac, agc and chan at tt")
     parser.add_argument("output", type=Path, help="folder for the PNG files")
-    parser.add_argument("--eye-start", type=float, default=4.1e-6, help="first time of the eye in s")
+    parser.add_argument("--eye-start", type=float, default=4.1e-6, help="first time of the eye at 20 uA pp in s")
+    parser.add_argument("--overload-start", type=float, default=3.3e-6, help="first time of the eye at 2 mA pp in s")
     args = parser.parse_args()
     if not args.output.is_dir():
         raise MeasureError(f"no folder {args.output}")
     progress("plots", "frequency response")
     response(args.runs, args.output)
+    progress("plots", "input noise density")
+    noise(args.runs, args.output)
     progress("plots", "AGC acquisition")
     acquisition(args.runs, args.output)
-    progress("plots", "eye")
-    eye(args.runs, args.output, args.eye_start)
+    progress("plots", "eye at 20 uA pp")
+    eye(args.runs, args.output, "chan", args.eye_start, "eye_tt.png", "Eye at OUT, 20 uA pp PRBS7, tt")
+    progress("plots", "eye at 2 mA pp")
+    eye(args.runs, args.output, "chan_ovl", args.overload_start, "eye_overload_tt.png",
+        "Eye at OUT, 2 mA pp PRBS7 after acquisition, tt")
 
 
 if __name__ == "__main__":
