@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout layout-picture crossings test-read-300 onset-300 channel overload stimulus pad-cap plots clean
+.PHONY: all test unit signoff layout layout-picture crossings test-read-300 onset-300 channel overload stimulus pad-cap plots tmseq-flow tmseq-picture clean
 
 all: test
 
@@ -54,6 +54,16 @@ layout:
 # the layout's picture in doc/
 layout-picture: layout
 	$(PYTHON) layout/picture.py build/layout/tia_core.gds doc/layout.png --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# the test-mode sequencer through the kit's stock flow
+tmseq-flow:
+	bash scripts/tmseq_flow.sh build/tmseq_flow
+
+# the sequencer's routed layout in doc/, with the cells' own labels hidden
+tmseq-picture: tmseq-flow
+	$(PYTHON) layout/picture.py build/tmseq_flow/results/sky130hd/tmseq/base/6_final.gds doc/tmseq_layout.png \
+	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --width 700 \
+	  --hide 67/5 64/59 64/5 68/5 83/44 81/4 122/16 64/16
 
 # the channel doing its job at the typical corner
 channel:

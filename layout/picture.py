@@ -12,6 +12,8 @@ def main():
     parser.add_argument("png")
     parser.add_argument("--layers", required=True, help="the kit's .lyp file")
     parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--hide", nargs="*", default=[], metavar="LAYER/DATATYPE",
+                        help="more layers to hide, for example the cell labels of a routed block")
     args = parser.parse_args()
     for path in (args.gds, args.layers):
         if not os.path.isfile(path):
@@ -29,6 +31,11 @@ def main():
     # hide the implants and markers, which cover the devices
     hidden = {(93, 44), (94, 20), (125, 44), (95, 20), (86, 20), (66, 13), (235, 4), (64, 18),
               (75, 20), (125, 20), (81, 60)}
+    for name in args.hide:
+        layer, _, datatype = name.partition("/")
+        if not (layer.isdigit() and datatype.isdigit()):
+            sys.exit(f"picture: not a LAYER/DATATYPE pair: {name}")
+        hidden.add((int(layer), int(datatype)))
     for node in view.each_layer():
         if (node.source_layer, node.source_datatype) in hidden:
             node.visible = False
