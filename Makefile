@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout layout-picture crossings test-read-300 onset-300 channel overload stimulus pad-cap plots clean
+.PHONY: all test unit signoff layout layout-picture crossings test-read-300 onset-300 model-sweep channel overload stimulus pad-cap plots clean
 
 all: test
 
@@ -45,6 +45,17 @@ test-read-300: layout
 # the AGC onset, recorded in runs/onset_300.md
 onset-300: layout
 	$(call mismatch_300,onset,onset_300,onset-300)
+
+# the model over 48 AGC states at every corner, recorded in runs/model_sweep.md
+model-sweep: layout
+	bash scripts/record.sh runs/model_sweep.md "make model-sweep" \
+	  --attach build/model_sweep/tt/spec/model/tt/model_agc.csv \
+	  --attach build/model_sweep/ss_hot/spec/model/ss_hot/model_agc.csv \
+	  --attach build/model_sweep/ss_cold/spec/model/ss_cold/model_agc.csv \
+	  --attach build/model_sweep/ff_cold/spec/model/ff_cold/model_agc.csv -- \
+	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
+	    MODEL_STATES=sweep $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 \
+	      --out build/model_sweep/$$corner || status=1; done; exit $$status'
 
 # the core's layout, drawn by a klayout.db script
 layout:

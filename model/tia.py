@@ -1,0 +1,142 @@
+# Two-pole transimpedance of the shunt-feedback TIA
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+# the specification's mid-band frequency, and the top of the band that the poles are fitted over
+MID_BAND_HZ = 10e6
+FIT_TOP_HZ = 1e9
+
+
+@dataclass
+class Tia:
+    """The channel from photocurrent to OUT at one AGC state.
+
+    The gain stage is A(s) = a0 / (1 + s / w_o) from IN to TIA_OUT, loaded by everything on
+    TIA_OUT. The input node has conductance 1 / r_in and capacitance c_in (photodiode, pad,
+    input device, injector, shunts and wiring). TIA_OUT feeds 1 / r_f back into it. At AGC
+    idle r_in and r_f are both the feedback resistor R_F. The shunt across R_F lowers r_in
+    by its channel conductance, and r_f by that and its transconductance as well, because
+    its gate sits at VCTL and its source on TIA_OUT. The buffer is g_b / (1 + s / w_b) into
+    the limiting amplifier's input stage.
+    """
+
+    a0: float
+    output_pole_hz: float
+    r_in: float
+    r_f: float
+    c_in: float
+    buffer_gain: float
+    buffer_pole_hz: float
+
+    def gain_stage(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.a0 / (1 + s / (2 * np.pi * self.output_pole_hz))
+
+    def buffer(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.buffer_gain / (1 + s / (2 * np.pi * self.buffer_pole_hz))
+
+    def tia_out(self, frequency):
+        """Z_t at TIA_OUT: -A / (1/r_in + s c_in + A / r_f), two poles."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        gain = self.gain_stage(frequency)
+        return -gain / (1 / self.r_in + s * self.c_in + gain / self.r_f)
+
+    def transimpedance(self, frequency):
+        """Z_t at OUT, in ohms (negative: light pulls OUT down)."""
+        return self.tia_out(frequency) * self.buffer(frequency)
+
+    def mid_band(self):
+        return abs(self.transimpedance(MID_BAND_HZ))
+
+    def bandwidth(self):
+        frequency = np.logspace(6, 10.5, 4501)
+        return bandwidth(frequency, self.transimpedance(frequency))
+
+
+def bandwidth(frequency, response, reference_hz=MID_BAND_HZ):
+    """-3 dB frequency of a response against its level at the reference: the last fall."""
+    frequency = np.asarray(frequency, dtype=float)
+    level = 20 * np.log10(np.abs(response))
+    relative = level - np.interp(np.log(reference_hz), np.log(frequency), level) + 10 * np.log10(2)
+    falls = np.nonzero((relative[:-1] >= 0) & (relative[1:] < 0))[0]
+    if len(falls) == 0:
+        raise ValueError("the response never falls 3 dB below its reference level")
+    index = falls[-1]
+    log_lower, log_upper = np.log(frequency[index]), np.log(frequency[index + 1])
+    share = relative[index] / (relative[index] - relative[index + 1])
+    return float(np.exp(log_lower + share * (log_upper - log_lower)))
+
+
+def at_mid_band(frequency, values):
+    """A complex response at the mid-band frequency, interpolated on log frequency."""
+    position = np.log(MID_BAND_HZ)
+    log_frequency = np.log(np.asarray(frequency, dtype=float))
+    if not log_frequency[0] <= position <= log_frequency[-1]:
+        raise ValueError("the mid-band frequency is outside the sweep")
+    return (np.interp(position, log_frequency, np.real(values))
+            + 1j * np.interp(position, log_frequency, np.imag(values)))
+
+
+def _band(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    band = (frequency >= MID_BAND_HZ) & (frequency <= FIT_TOP_HZ)
+    if band.sum() < 10:
+        raise ValueError("too few points between the mid-band and the top of the fit")
+    return frequency, band
+
+
+def fit_pole(frequency, response, magnitude_only=False):
+    """Mid-band gain and the single pole that fits a response best over the band.
+
+    The gain stage's pole is fitted to the complex response, so that its excess phase near
+    the loop's crossover counts as it does in the closed loop. The buffer's is fitted to the
+    magnitude alone, because its Cgs passes a zero that a single pole cannot follow in phase.
+    """
+    frequency, band = _band(frequency)
+    response = np.asarray(response)
+    gain = abs(at_mid_band(frequency, response))
+
+    def error(log_pole):
+        model = gain / (1 + 1j * frequency[band] / np.exp(log_pole[0]))
+        if magnitude_only:
+            return np.abs(model) / np.abs(response[band]) - 1
+        relative = (model - response[band]) / np.abs(response[band])
+        return np.concatenate([relative.real, relative.imag])
+
+    start = np.log(frequency[band][np.argmin(np.abs(np.abs(response[band]) - gain / np.sqrt(2)))])
+    fit = optimize.least_squares(error, [start])
+    if not fit.success:
+        raise ValueError("the pole fit did not converge")
+    return gain, float(np.exp(fit.x[0]))
+
+
+def fit_input(frequency, impedance):
+    """r_in and c_in from the input node's impedance with TIA_OUT at AC ground."""
+    frequency, band = _band(frequency)
+    admittance = 1 / np.asarray(impedance)
+    r_in = 1 / at_mid_band(frequency, admittance).real
+    omega = 2 * np.pi * frequency[band]
+    c_in = np.sum(omega * admittance[band].imag) / np.sum(omega ** 2)
+    return float(r_in), float(c_in)
+
+
+def fit_feedback(frequency, feedback):
+    """r_f from the current that TIA_OUT feeds into the input node held at AC ground.
+
+    The feedback path's own capacitance (about 13 fF) is left out, and so is its Miller
+    copy on the input. The output pole fitted to the complex gain takes up much of the
+    same phase: with the capacitance in and a single pole, the model read 13% slow at tt.
+    """
+    return float(1 / at_mid_band(frequency, feedback).real)
+
+
+def from_blocks(frequency, gain, feedback, input_impedance, buffer):
+    """Fit the model to one AGC state's block responses."""
+    a0, output_pole = fit_pole(frequency, gain)
+    r_in, c_in = fit_input(frequency, input_impedance)
+    r_f = fit_feedback(frequency, feedback)
+    buffer_gain, buffer_pole = fit_pole(frequency, buffer, magnitude_only=True)
+    return Tia(a0, output_pole, r_in, r_f, c_in, buffer_gain, buffer_pole)
