@@ -85,20 +85,24 @@ def regulated_states(states):
     return held
 
 
-def overload(states, eyes, sigmas):
+def overload(states, eyes, sigmas, sensitivity):
     """Largest peak-to-peak photocurrent that the channel takes, and the state it is read at.
 
-    Every state up to it must be regulated, and the statistical eye at each must meet the
-    target BER. Between the last regulated state and the next, the limit is where VCTL's
-    headroom or IN's falls through its bound. The photocurrent of a one, which the peak
-    detector follows, is taken as the state's DC photocurrent.
+    Every state up to it must be regulated, and the statistical eye at each above the
+    sensitivity must meet the target BER. Between the last regulated state and the next,
+    the limit is where VCTL's headroom or IN's falls through its bound. The photocurrent of
+    a one, which the peak detector follows, is taken as the state's DC photocurrent.
     """
     held = regulated_states(states)
     for index, state in enumerate(held[1:], start=1):
-        if eyes[index].best(optics.peak_to_peak(state.current), sigmas[index]) > link.TARGET_BER:
-            if index == 1:
-                raise ValueError("the eye fails at the first state with light")
-            return optics.peak_to_peak(held[index - 1].current), index - 1
+        amplitude = optics.peak_to_peak(state.current)
+        if amplitude < sensitivity:
+            continue
+        if eyes[index].best(amplitude, sigmas[index]) > link.TARGET_BER:
+            below = optics.peak_to_peak(held[index - 1].current)
+            if below < sensitivity:
+                raise ValueError("the eye fails at the first state above the sensitivity")
+            return below, index - 1
     if len(held) == len(states):
         raise ValueError("the AGC still regulates at the last state: extend the currents")
     last, following = held[-1], states[len(held)]
@@ -156,7 +160,7 @@ def main():
 
     # sensitivity at AGC idle, overload through the AGC states
     sensitivity = eyes[0].sensitivity(sigmas[0])
-    overload_current, overload_index = overload(states, eyes, sigmas)
+    overload_current, overload_index = overload(states, eyes, sigmas, sensitivity)
     sensitivity_dbm = optics.dbm(optics.average_power(sensitivity))
     overload_dbm = optics.dbm(optics.average_power(overload_current))
 

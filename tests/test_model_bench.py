@@ -148,7 +148,7 @@ def test_regulated_states_stop_where_vctl_falls():
               fake_state(5e-3, 1.3, 0.5)]
     assert len(bench.regulated_states(states)) == 3
     eyes = [FixedEye(0.0)] * 3
-    amplitude, index = bench.overload(states, eyes, [1e-4] * 3)
+    amplitude, index = bench.overload(states, eyes, [1e-4] * 3, 1e-6)
     assert index == 2
     assert amplitude == pytest.approx(optics.peak_to_peak(4e-3))
 
@@ -161,7 +161,7 @@ def test_overload_takes_the_first_bound_in_both_orders(bound, below, above):
     print(f"both margins fall through between 2 and 3 mA, {bound}'s halfway and the other's near 3 mA")
     states = [fake_state(0, 0.02, 1.7, 1.0), fake_state(2e-3, 1.2, *below),
               fake_state(3e-3, 1.4, *above)]
-    amplitude, index = bench.overload(states, [FixedEye(0.0)] * 2, [1e-4] * 2)
+    amplitude, index = bench.overload(states, [FixedEye(0.0)] * 2, [1e-4] * 2, 1e-6)
     assert index == 1
     midway = np.exp(0.5 * (np.log(2e-3) + np.log(3e-3)))
     assert optics.one_level(amplitude) == pytest.approx(midway, rel=1e-6)
@@ -172,15 +172,33 @@ def test_overload_stops_at_a_closed_eye():
     states = [fake_state(0, 0.02, 1.7), fake_state(1e-3, 0.9, 0.8), fake_state(2e-3, 1.2, 0.5),
               fake_state(3e-3, 1.5, 0.1)]
     eyes = [FixedEye(0.0), FixedEye(0.0), FixedEye(1e-6)]
-    amplitude, index = bench.overload(states, eyes, [1e-4] * 3)
+    amplitude, index = bench.overload(states, eyes, [1e-4] * 3, 1e-6)
     assert index == 1
     assert amplitude == pytest.approx(optics.peak_to_peak(1e-3))
+
+
+def test_overload_skips_states_below_the_sensitivity():
+    print("at 1 uA the eye is closed, as it must be below a 2 uA sensitivity")
+    states = [fake_state(0, 0.02, 1.7), fake_state(1e-6, 0.03, 1.6), fake_state(1e-3, 0.9, 0.8),
+              fake_state(2e-3, 1.2, 0.5), fake_state(3e-3, 1.5, 0.1)]
+    eyes = [FixedEye(0.0), FixedEye(0.5), FixedEye(0.0), FixedEye(1e-6)]
+    amplitude, index = bench.overload(states, eyes, [1e-4] * 4, 2e-6)
+    assert index == 2
+    assert amplitude == pytest.approx(optics.peak_to_peak(1e-3))
+
+
+def test_overload_fails_when_the_eye_never_opens():
+    states = [fake_state(0, 0.02, 1.7), fake_state(1e-6, 0.03, 1.6), fake_state(1e-3, 0.9, 0.8),
+              fake_state(3e-3, 1.5, 0.1)]
+    eyes = [FixedEye(0.0), FixedEye(0.5), FixedEye(1e-3)]
+    with pytest.raises(ValueError, match="sensitivity"):
+        bench.overload(states, eyes, [1e-4] * 3, 2e-6)
 
 
 def test_overload_needs_the_end_of_regulation():
     states = [fake_state(0, 0.02, 1.7), fake_state(1e-3, 0.9, 0.8)]
     with pytest.raises(ValueError, match="extend"):
-        bench.overload(states, [FixedEye(0.0)] * 2, [1e-4] * 2)
+        bench.overload(states, [FixedEye(0.0)] * 2, [1e-4] * 2, 1e-6)
 
 
 def test_target_is_q6():

@@ -109,15 +109,17 @@ make layout
 make layout-picture
 ```
 
-Three longer runs stay outside CI and write their verdicts, failures too, to `runs/`. `make
+Four longer runs stay outside CI and write their verdicts, failures too, to `runs/`. `make
 crossings` runs the shortest benches at four crossings of supply, temperature and passives
-(`signoff/crossings.toml`, which CI also runs), and `make test-read-300` and `make onset-300` run
-the test read and the AGC onset with 300 mismatch samples at every corner:
+(`signoff/crossings.toml`, which CI also runs), `make test-read-300` and `make onset-300` run
+the test read and the AGC onset with 300 mismatch samples at every corner, and `make model-sweep`
+runs the channel model (`doc/model.md`) over 48 AGC states at every corner:
 
 ```
 make crossings
 make test-read-300
 make onset-300
+make model-sweep
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a

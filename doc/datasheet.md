@@ -36,6 +36,20 @@ of the ramp at every corner. The AGC is held idle until about 0.5 us after the g
 bias, and the detector is reset over the same time, so VCTL stays within 5 mV of its idle level
 through the start-up.
 
+## Optical sensitivity and overload
+
+These figures come from the channel model (`doc/model.md`), whose parameters are fitted to block
+runs of the extracted core at each corner. They assume a 1310 nm InGaAs PIN photodiode of
+0.845 A/W, a 10 dB extinction ratio, a 2^23-1 PRBS at 622 Mbit/s, a 400 MHz Bessel receive filter
+in place of the limiting amplifier, and a BER of 1e-9 (Q = 6). Powers are mean optical powers.
+
+| Corner | Sensitivity | Overload | Dynamic range |
+|---|---|---|---|
+| tt | -31.5 dBm (0.98 uA pp) | +3.2 dBm (2.92 mA pp) | 34.7 dB |
+| ss_hot | -31.3 dBm (1.02 uA pp) | +1.1 dBm (1.78 mA pp) | 32.4 dB |
+| ss_cold | -32.3 dBm (0.82 uA pp) | +2.8 dBm (2.66 mA pp) | 35.1 dB |
+| ff_cold | -31.7 dBm (0.93 uA pp) | +4.2 dBm (3.60 mA pp) | 35.9 dB |
+
 ## Test mode for wafer sort
 
 At wafer sort there is no light. The tester reads the transimpedance through the test injector
@@ -61,5 +75,5 @@ the same die, at mean plus three standard deviations over mismatch. The step mov
 The THD at OUT with the AGC settled on 2 mA pp at 100 MHz is 2.0% at tt and reaches 3.4% at
 ff_cold, and 4.3% at the crossing ff, 85 C, 1.71 V with passives low, within the specification's
 5%. Only the core is drawn. The detector, integrator, bias and buffer are simulated from their
-schematics, the sequencer and the Python model are not built, and `signoff/pending` lists every
-open row.
+schematics, the sequencer is not built, and `signoff/pending` lists every open row. The model's
+overload at ss_hot is 1.78 mA pp, short of 2 mA pp (see below).

@@ -286,3 +286,24 @@ bench holds the AGC for its .ac reference as well as for the read. The loads are
 `pfet_01v8_lvt` (see "Integrator input pair out of saturation at ss, -40 C"), and row agc_idle of
 the crossings configuration holds VCTL at rest under 100 mV in 30 mismatch samples at every
 crossing. Its highest value is 81 mV, at this crossing.
+
+## Model gain stage driven at its gate alone
+The model's first gain deck drove the input device's gate with IN held at AC ground, and took the
+feedback conductance from the input node's own admittance. Both leave out what the AGC's feedback
+shunt does with its transconductance and what the feedback path passes forward from IN to
+TIA_OUT, and the model read the transimpedance at the AGC states up to 2.5 times high. The gain
+deck now drives IN, and a separate deck measures the current that TIA_OUT feeds back into IN.
+
+## Feedback capacitance in the model
+With the feedback path's measured 13 fF in the model and a single-pole gain stage, the model's
+bandwidth read 13% below the transistors' at tt. The capacitance is left out, and the output pole
+is fitted to the complex gain from 10 MHz to 1 GHz, which puts the model within 1.5% at tt and the
+slow corners. At ff_cold it still reads 12% fast (`doc/model.md`).
+
+## Overload short of 2 mA pp at ss, 85 C
+The model puts the overload at ss_hot at 1.78 mA pp (10 dB extinction ratio), below the
+specification's 2 mA pp, and the dynamic range at 32.4 dB, below the stretch row's 33 dB. A DC
+photocurrent of 2 mA with the AGC closed leaves VCTL 0.19 V under its ceiling, against the 0.2 V
+of row `agc_headroom`, while the `agc` bench's 100 MHz sine leaves 0.40 V. It is not fixed: a
+stronger feedback shunt or a higher ceiling would be needed, and a transistor run of a long-run
+pattern at 2 mA pp should first show which of the two cases the AGC follows.

@@ -1,0 +1,157 @@
+# Channel model
+
+The Python package `model/` describes the channel from photocurrent to the limiting amplifier's
+slicer in a few equations, and takes every parameter from block simulations of the same corner.
+The sign-off's command bench `model` runs those simulations on the drawn core's extraction, fits
+the model, compares its bandwidth with the whole channel's, and predicts the optical sensitivity
+and overload over a 2^23-1 PRBS at 622 Mbit/s.
+
+## Equations
+
+At one AGC state the transimpedance at OUT is
+
+```
+Z_t(s) = -A(s) / (1/r_in + s C_in + A(s)/r_f) * H_b(s)
+A(s)   = A0 / (1 + s/w_o)
+H_b(s) = g_b / (1 + s/w_b)
+```
+
+A(s) is the gain stage from IN to TIA_OUT, loaded by everything on TIA_OUT (feedback resistor,
+shunts, buffer, detector and wiring). C_in is the whole input capacitance (photodiode, pad,
+input device, injector, shunts, wiring). At AGC idle r_in and r_f are both the feedback resistor
+R_F, and Z_t has the two poles that the design places. The AGC's feedback shunt lowers r_in by
+its channel conductance and r_f by that and its transconductance too, because its gate is held at
+VCTL while its source moves with TIA_OUT. H_b is the buffer into the limiting amplifier's input
+stage.
+
+The slicer sees OUT less OUTREF, and OUTREF is OUT through a single pole (the 100 kOhm, 2.1 pF
+filter in `channel`). A 400 MHz fourth-order Bessel low-pass follows, as in the optical
+measurement of Chen 2006 ("RFIC Applications with CMOS Technology", section 5.5). It stands in for
+the limiting amplifier's bandwidth, which is not designed yet.
+
+## Block runs
+
+The bench writes four decks into its run folder. Each includes `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST`, so the core is its C-only extraction, and the other blocks are the
+schematics of `cells/`. Every deck steps the same DC photocurrents with the AGC loop closed, as
+the `loop` bench does, and never forces VCTL. Capacitors of 1 F and an inductor of 1 GH open or
+short a node at AC while leaving the DC loop, and with it the AGC state, alone.
+
+| Deck | Drive | Measured | Gives |
+|---|---|---|---|
+| `input.sp` | photocurrent, TIA_OUT at AC ground | impedance at the photodiode | r_in, C_in |
+| `gain.sp` | IN (and the input device's gate) | TIA_OUT over IN | A0, w_o |
+| `feedback.sp` | TIA_OUT, IN at AC ground | current into IN over TIA_OUT | r_f |
+| `channel.sp` | photocurrent | OUT, TIA_OUT, OUTREF, `.noise` at OUT, VCTL and its ceiling, V(IN) | buffer, OUTREF pole, noise, AGC state, the transistors' bandwidth |
+
+Conductances and gains are read at 10 MHz, the specification's mid-band. The poles are fitted
+from 10 MHz to 1 GHz: the gain stage's to the complex gain, and the buffer's to the magnitude
+alone. The gain stage is driven at IN rather than at its gate alone, because the current that the
+feedback path passes forward from IN to TIA_OUT rivals the input device once the AGC has cut the
+gain. The ceiling of VCTL comes from a second integrator with 0.1 V of error, as in the `agc`
+bench.
+
+The bench fails, and prints no figure, when ngspice reports an error or a result file is missing,
+short or unreadable.
+
+## Sensitivity and overload
+
+The pulse response of one bit is taken from the model's transfer function. Bits are treated as
+independent and equiprobable, which a 2^23-1 PRBS is over any 23 bits and close to over OUTREF's
+time constant, so the ISI at each sampling phase is the distribution of the sum of the cursors
+that each bit adds or not. Gaussian noise is added to every ISI value and the BER is read with
+the slicer at the signal's mean, where OUTREF puts it. The clock is taken at the phase with the
+lowest BER. The noise is the transistors' input-referred density from `.noise` through the
+model's response, from 100 kHz to 5 GHz.
+
+| Assumption | Value |
+|---|---|
+| Bit rate, pattern | 622.08 Mbit/s, 2^23-1 PRBS (bits independent) |
+| BER target | 9.87e-10 (Q = 6) |
+| Photodiode | 1310 nm InGaAs/InP PIN as in Chen 2006, section 5.5, quantum efficiency 0.8 (assumed), so R = eta q lambda / (h c) = 0.845 A/W |
+| Extinction ratio | 10 dB (assumed) |
+| Receive filter | 400 MHz fourth-order Bessel (Chen 2006, section 5.5) |
+| Optical power | mean of ones and zeros, P = I_pp (r + 1) / (2 R (r - 1)) |
+
+Sensitivity is the least peak-to-peak photocurrent that meets the BER target at AGC idle.
+Overload is the largest peak-to-peak photocurrent at which the AGC still regulates: VCTL at
+least 0.2 V under its ceiling (the bound of row `agc_headroom`), IN below VDD (row
+`agc_in_headroom`), and VCTL still rising with the photocurrent, so that the AGC and not the
+overload clamp sets the gain. The statistical eye at every regulated state above the sensitivity
+must meet the BER target too. A state is a DC photocurrent equal to the ones' photocurrent,
+which the peak detector follows. Between two states the limit is interpolated on a log scale. The
+dynamic range is overload over sensitivity in optical dB.
+
+The model leaves out the channel's distortion (each state is linear about its operating point),
+the AGC loop's response to the data, the feedback path's own capacitance of about 13 fF, the
+photodiode's shot noise, the limiting amplifier's offset and noise, clock jitter, and mismatch.
+
+## Figures
+
+From `signoff sim signoff/preamp.toml model --corner CORNER` at each corner, on the drawn core's
+extraction, with the 16 AGC states of the CI bench. Row `model_bw` is judged at tt alone, and
+row `dr_stretch` is a stretch row.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| A0 | 19.4 | 20.3 | 22.7 | 17.7 |
+| Output pole (MHz) | 650 | 522 | 563 | 890 |
+| R_F (kOhm) | 5.00 | 5.79 | 5.50 | 4.21 |
+| C_in (pF) | 1.160 | 1.164 | 1.158 | 1.156 |
+| Buffer gain, pole (MHz) | 0.918, 1225 | 0.914, 1045 | 0.923, 1125 | 0.922, 1489 |
+| Mid-band Z_t (dBOhm) | 72.80 | 74.07 | 73.75 | 71.31 |
+| Bandwidth, model (MHz) | 660.8 | 580.2 | 665.1 | 744.2 |
+| Bandwidth, transistors (MHz) | 652.8 | 575.7 | 655.3 | 664.3 |
+| Bandwidth error (`bw_err_pct`) | +1.2% | +0.8% | +1.5% | +12.0% |
+| OUTREF pole (MHz) | 0.747 | 0.587 | 0.624 | 0.982 |
+| Input noise in the receive band (nA rms) | 76.6 | 80.2 | 64.3 | 70.4 |
+| Sensitivity (uA pp) | 0.98 | 1.02 | 0.82 | 0.93 |
+| Sensitivity (dBm) | -31.5 | -31.3 | -32.3 | -31.7 |
+| Overload (mA pp) | 2.92 | 1.78 | 2.66 | 3.60 |
+| Overload (dBm) | +3.2 | +1.1 | +2.8 | +4.2 |
+| Dynamic range (`dr_db`) | 34.7 dB | 32.4 dB | 35.1 dB | 35.9 dB |
+
+At ff_cold the model reads 12% fast. There the transistors' gain stage sags by 0.3 dB between 10
+and 100 MHz. With the measured gain and feedback in place of their fits, the same equations read
+1% fast at both tt and ff_cold, so the error is that of the single-pole gain stage without the
+feedback capacitance.
+
+At ss_hot the overload falls short of the specification's 2 mA pp, and the dynamic range of the
+stretch row's 33 dB. A DC photocurrent of 2 mA, which stands for a long run of ones, leaves VCTL
+only 0.19 V under its ceiling there. The `agc` bench's 100 MHz sine of 2 mA pp leaves 0.40 V,
+because it settles VCTL where a DC photocurrent of about 1.45 mA does. Which of the two a PRBS
+with long runs follows has not been simulated on transistors. With an infinite extinction ratio
+the overload at ss_hot would be 1.97 mA pp. `doc/failures.md` and `signoff/pending` carry this as
+open.
+
+Row `model_sensitivity` holds the model's sensitivity at every corner to -29 dBm, the figure that
+Chen 2006 measured on its 622 Mbit/s preamplifier (section 5.5). Its fault,
+`tests/faults/outref_resistor_length.patch`, shortens the OUTREF resistor tenfold. The reference
+then follows OUT at 7 MHz, and over the PRBS's long runs the sensitivity falls to -27.5 dBm at
+tt, -28.5 dBm at ss_hot and -26.1 dBm at ff_cold, which the row refuses. At ss_cold it falls to
+-29.2 dBm, which the row still takes.
+
+## Files for the datasheet
+
+The bench writes these into its run folder (`build/signoff/preamp/spec/model/CORNER/` in a whole
+run):
+
+| File | Columns |
+|---|---|
+| `model_response.csv` | frequency, \|Z_t\| at OUT of the model and of the transistors, AGC idle |
+| `model_noise.csv` | frequency, input-referred noise density, its density at OUT through the model, and at the slicer |
+| `model_bathtub_sensitivity.csv` | sampling phase against the bit's centre (UI), BER at the sensitivity |
+| `model_bathtub_overload.csv` | the same at the overload, in its AGC state |
+| `model_agc.csv` | DC photocurrent, VCTL, its headroom, IN's headroom, regulated, Z_t at 10 MHz and bandwidth of the transistors and of the model |
+
+## Longer record
+
+`make model-sweep` runs the bench at every corner with 48 AGC states from 1 uA to 6 mA
+(`MODEL_STATES=sweep`), about 2.5 minutes a corner, and records the verdicts and each corner's
+`model_agc.csv` in `runs/model_sweep.md`. `signoff sim` judges every row at the corner it runs,
+so the record's exit status is 1 from row `model_bw` at ff_cold, which the sign-off judges at tt
+alone.
+
+The finer steps move the overload little: 2.92 mA pp at tt, 1.77 at ss_hot and 2.67 at ss_cold.
+At ff_cold they find the transimpedance collapsing near 4.1 mA of DC photocurrent, where the eye
+fails, so the overload there is 3.10 mA pp (dynamic range 35.2 dB) against the CI bench's 3.60.
