@@ -53,6 +53,51 @@ def noise(folder, output):
     save(output / "noise_tt.png", "Input-referred noise density, tt, AGC idle", "frequency (Hz)", "noise (pA/rtHz)", draw)
 
 
+def read_csv(path, columns):
+    """Return the named columns of a CSV file written by the model bench."""
+    if not path.is_file():
+        raise MeasureError(f"no file {path}")
+    try:
+        data = np.genfromtxt(path, delimiter=",", names=True, invalid_raise=True)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    missing = [name for name in columns if data.dtype.names is None or name not in data.dtype.names]
+    if missing or data.size < 2:
+        raise MeasureError(f"{path}: needs columns {columns} and two rows at least")
+    values = [np.atleast_1d(data[name]) for name in columns]
+    if any(not np.all(np.isfinite(value)) for value in values):
+        raise MeasureError(f"{path}: a value is not a number")
+    return values
+
+
+def model_response(folder, output):
+    frequency, model, transistors = read_csv(folder / "model" / "tt" / "model_response.csv",
+                                             ["frequency_hz", "model_dbohm", "transistors_dbohm"])
+
+    def draw(axes):
+        axes.semilogx(frequency, transistors, label="transistors (extracted core)")
+        axes.semilogx(frequency, model, "--", label="model")
+        axes.set_ylim(40, 80)
+        axes.legend()
+
+    save(output / "model_response_tt.png", "Model against transistors, tt, AGC idle", "frequency (Hz)", "|Z_t| (dBOhm)", draw)
+
+
+def bathtubs(folder, output):
+    curves = {}
+    for case in ("sensitivity", "overload"):
+        curves[case] = read_csv(folder / "model" / "tt" / f"model_bathtub_{case}.csv", ["phase_ui", "ber"])
+
+    def draw(axes):
+        for case, (phase, ber) in curves.items():
+            axes.semilogy(phase, np.clip(ber, 1e-30, 1), label=f"at {case}")
+        axes.axhline(9.87e-10, color="gray", linestyle=":", label="Q = 6")
+        axes.set_ylim(1e-20, 1)
+        axes.legend()
+
+    save(output / "bathtub_tt.png", "Model BER against sampling phase, tt", "phase (UI)", "BER", draw)
+
+
 def acquisition(folder, output):
     table = read_table(folder / "agc" / "tt" / "vctl.txt")
     time = table.scale
@@ -95,6 +140,10 @@ def main():
     noise(args.runs, args.output)
     progress("plots", "AGC acquisition")
     acquisition(args.runs, args.output)
+    progress("plots", "model against transistors")
+    model_response(args.runs, args.output)
+    progress("plots", "model bathtubs at sensitivity and overload")
+    bathtubs(args.runs, args.output)
     progress("plots", "eye at 20 uA pp")
     eye(args.runs, args.output, "chan", args.eye_start, "eye_tt.png", "Eye at OUT, 20 uA pp PRBS7, tt")
     progress("plots", "eye at 2 mA pp")
