@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout layout-picture crossings test-read-300 onset-300 channel overload stimulus pad-cap plots clean
+.PHONY: all test unit signoff layout tmseq tmseq-sim tmseq-reset layout-picture crossings test-read-300 onset-300 channel overload stimulus pad-cap plots clean
 
 all: test
 
@@ -15,7 +15,7 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # every configuration runs, and any can fail the target
-signoff: layout
+signoff: layout tmseq
 	status=0; \
 	$(SIGNOFF) run signoff/tia_core.toml -j $(JOBS) || status=1; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
@@ -50,6 +50,21 @@ onset-300: layout
 layout:
 	mkdir -p build/layout
 	$(PYTHON) layout/core.py build/layout/tia_core.gds
+
+# the test-mode sequencer on the kit's standard cells: gate netlist and its SPICE
+tmseq:
+	mkdir -p build/tmseq
+	SOURCE=rtl/tmseq.sv OUT=build/tmseq yosys -q -l build/tmseq/synth.log -c scripts/tmseq_synth.tcl
+	$(PYTHON) scripts/netlist_spice.py build/tmseq/tmseq.json $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/tmseq/tmseq.sp --top tmseq --source rtl/tmseq.sv
+
+# the sequencer's testbench and reset test in Icarus, on the RTL and on the gate netlist
+tmseq-sim: tmseq
+	$(PYTHON) scripts/icarus_run.py tmseq_sim --figure failures --rtl rtl/tmseq.sv --gates build/tmseq/tmseq.v \
+	  --bench-files tb/channel_model.sv tb/tmseq_sim.sv --out build/tmseq/sim
+
+tmseq-reset: tmseq
+	$(PYTHON) scripts/icarus_run.py tmseq_reset --figure unknown_outputs --rtl rtl/tmseq.sv --gates build/tmseq/tmseq.v \
+	  --bench-files tb/tmseq_reset.sv --out build/tmseq/reset
 
 # the layout's picture in doc/
 layout-picture: layout

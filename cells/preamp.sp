@@ -1,9 +1,11 @@
 * Preamplifier IP top
-.subckt preamp IN OUT OUTREF TOUT ITEST TEST_EN VDD VSS
+.subckt preamp IN OUT OUTREF TOUT ITEST TEST_EN TCK RST_N TRDY VDD VSS
 xana IN OUT OUTREF TOUT ITEST inj_en agc_hold VDD VSS preamp_ana
 
-* TEST_EN to the injector and the AGC hold through two inverters each
-xi1 TEST_EN VSS VSS VDD VDD test_n sky130_fd_sc_hd__inv_2
-xi2 test_n VSS VSS VDD VDD inj_en sky130_fd_sc_hd__inv_2
-xi3 test_n VSS VSS VDD VDD agc_hold sky130_fd_sc_hd__inv_2
+* test-mode sequencer on the kit's standard cells
+xseq TEST_EN TCK RST_N agc_hold inj_en TRDY VDD VSS tmseq
+
+* estimated wire loads from the sequencer to the injector and the integrator
+cw_inj inj_en VSS 20f
+cw_hold agc_hold VSS 20f
 .ends

@@ -11,7 +11,9 @@ module tmseq #(
     output logic TRDY
 );
 
-    localparam int unsigned LAST = INJ_DELAY + READY_DELAY;
+    // The enables are registered, so each rises one edge after the count reaches its
+    // threshold. The count therefore stops at LAST and the thresholds are one short.
+    localparam int unsigned LAST = INJ_DELAY + READY_DELAY - 1;
     localparam int unsigned WIDTH = $clog2(LAST + 1);
 
     // TEST_EN clears every flop as well as RST_N does, so that with TCK stopped and RST_N
@@ -41,7 +43,7 @@ module tmseq #(
             INJ_EN <= 1'b0;
             TRDY <= 1'b0;
         end else begin
-            INJ_EN <= AGC_HOLD && count >= WIDTH'(INJ_DELAY);
+            INJ_EN <= AGC_HOLD && count >= WIDTH'(INJ_DELAY - 1);
             TRDY <= AGC_HOLD && count == WIDTH'(LAST);
         end
     end

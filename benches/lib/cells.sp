@@ -11,3 +11,4 @@
 .include ../../cells/channel.sp
 .include ../../cells/preamp_ana.sp
 .include ../../cells/preamp.sp
+.include ../../build/tmseq/tmseq.sp
