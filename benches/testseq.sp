@@ -16,8 +16,11 @@ xpadit itest itest_pad vdd 0 pad_analog
 xpadto tout tout_pad vdd 0 pad_analog
 xload out outref vddl 0 li_load
 
-* no light; the tester forces 100 uA out of ITEST and reads TOUT
+* no light through the test; the tester forces 100 uA out of ITEST and reads TOUT. At
+* 11.5 us, 0.42 us after TEST_EN falls, 200 uA of DC light (four times the AGC's onset at
+* tt) turns on, so a free AGC must raise VCTL, and one left held would not.
 iph k photo dc 0 ac 1
+iph_free k photo pwl(0 0 11.5u 0 11.52u 200u)
 xforce itest_pad vdd tester_itest
 rprobe tout_pad probe 1
 xmeter probe tester_meter
@@ -54,7 +57,7 @@ print zt_ac_ohm
 set zt_ac = "$&zt_ac_ohm"
 alter rprobe 1
 
-tran 1n 13.5u 0 2n
+tran 1n 14u 0 2n
 wrdata testseq.txt v(test_en) v(tck) v(xdut.agc_hold) v(xdut.inj_en) v(trdy) v(tout_pad) v(xdut.xana.xchannel.vctl)
 
 * outputs low through the ramp, and once the supply has passed 1.71 V at 0.95 us
@@ -100,12 +103,17 @@ meas tran t_ready_off when v(trdy)=0.9 fall=1
 let release_ns = (max(max(t_hold_off, t_inject_off), t_ready_off) - t_release) * 1e9
 print release_ns
 
-* the AGC free again: VCTL back at its idle level before the test
+* the AGC free again: back at its idle level before the light, then raising VCTL on the
+* light within the 2 us of row agc_settle
 meas tran vctl_idle avg v(xdut.xana.xchannel.vctl) from=6.8u to=7u
-meas tran vctl_end avg v(xdut.xana.xchannel.vctl) from=13.3u to=13.5u
-meas tran hold_end avg v(xdut.agc_hold) from=13.3u to=13.5u
-let vctl_return_mv = abs(vctl_end - vctl_idle) * 1000
+meas tran vctl_dark avg v(xdut.xana.xchannel.vctl) from=11.3u to=11.5u
+meas tran vctl_lit avg v(xdut.xana.xchannel.vctl) from=13.4u to=13.5u
+meas tran vctl_end avg v(xdut.xana.xchannel.vctl) from=13.9u to=14u
+meas tran hold_end avg v(xdut.agc_hold) from=13.9u to=14u
+let vctl_return_mv = abs(vctl_dark - vctl_idle) * 1000
+let vctl_free_rise_mv = (vctl_end - vctl_dark) * 1000
+let vctl_drift_mv = abs(vctl_end - vctl_lit) * 1000
 let hold_end_mv = hold_end * 1000
-print vctl_return_mv hold_end_mv
+print vctl_return_mv vctl_free_rise_mv vctl_drift_mv hold_end_mv
 .endc
 .end

@@ -23,55 +23,34 @@ Every block is hand-written SPICE on the kit's devices (`sky130_fd_pr`), simulat
                              +-- agc_shunt (R_F, load) <---+-- agc_det --> agc_int --> VCTL
                              |                                 (peak vs.     (integrator,
                   bias (beta multiplier, start-up) --> all      idle replica)  AGC_HOLD)
+                                                                                   ^
+  tester -> TEST_EN, TCK, RST_N --> tmseq (sequencer, kit cells) --> AGC_HOLD -----+
+                                                                 --> INJ_EN (to inj)
+                                                                 --> TRDY ---> tester
 ```
 
 ## Results
 
-Figures from `signoff run signoff/preamp.toml -j 8` (the run that `make signoff` starts, also in
-CI), at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold
-(1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with the passives moving with the process. In every
-bench the drawn core (`tia_core`: gain stage, feedback resistor, AGC shunts, injector) is Magic's
-C-only extraction of `layout/core.py`'s GDS, and the other blocks are simulated from their
-schematics, with junction areas and estimated wire loads on the nets outside the core. The
-sign-off calls such a run "on the schematic", because not every block is drawn. Rows with a sample
-count have 30 fixed-seed mismatch samples at every corner. The rows under the line are the
-project's own, for the findings of `doc/design_review.rst`.
+The table below is written by `make results` from the last whole sign-off run,
+`signoff run signoff/preamp.toml` (the run that `make signoff` starts, also in CI). Transistor
+rows hold at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C),
+ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with the passives moving with the process. In
+every bench the drawn core (`tia_core`: gain stage, feedback resistor, AGC shunts, injector) is
+Magic's C-only extraction of `layout/core.py`'s GDS, and the other blocks, the sequencer's kit
+cells among them, are simulated from their schematics with junction areas and estimated wire
+loads. The sign-off calls such a run "on the schematic", because not every block is drawn. Rows
+with mismatch have 30 fixed-seed samples at every corner. The model's rows come from the Python
+model fitted at each corner to block runs of the same netlists (`doc/model.md`), and the logic
+rows from Icarus and the stock OpenROAD flow (`doc/logic.md`). The rows after the line are the
+project's own, for the findings of `doc/design_review.rst` and the sequence on transistors.
 
-| Row | Limit | Worst | Where | Range | Netlist | Status |
-|---|---|---|---|---|---|---|
-| zt | >= 70 dBohm | 71.316 dBohm | ff_cold | 71.316 to 74.066 | extracted core | met |
-| bw | >= 300 MHz | 575.82 MHz | ss_hot | 575.82 to 663.35 | extracted core | met |
-| bw_stretch | >= 435 MHz | 575.82 MHz | ss_hot | 575.82 to 663.35 | extracted core | met (stretch) |
-| noise | <= 100 nA rms | 75.366 nA rms | ss_hot | 59.26 to 75.366 | extracted core | met |
-| agc_settle | <= 2 us | 0.64356 us | ss_hot | 0.22459 to 0.64356 | extracted core | met |
-| agc_overshoot | <= 10 % | 1.3807 % | ff_cold | 0.032916 to 1.3807 | extracted core | met |
-| agc_thd | <= 5 % | 3.378 % | ff_cold | 1.994 to 3.378 | extracted core | met |
-| test_read | >= -5, <= 5 % | 3.6277 % | ss_cold, 3sigma of 30 samples | -1.9351 to 3.6277 | extracted core | met |
-| test_agc_idle | <= 10 mV | 0.54724 mV | ss_hot sample 17 | 0.048158 to 0.54724 | extracted core | met |
-| pm | >= 45 deg | 49.206 deg | ss_hot | 49.206 to 57.53 | extracted core | met |
-| power | <= 15 mW | 6.9881 mW | tt | one corner | extracted core | met |
-| func | >= 45 mV | 69.07 mV | ss_cold | 69.07 to 92.757 | extracted core | met |
-| func_overload | >= 50 % | 92.194 % | tt | one corner | extracted core | met |
-| startup | <= 5 us | 1.9883 us | ss_cold | 0.19035 to 1.9883 | extracted core | met |
-| model_bw | >= -10, <= 10 % | not measured | | | | not built yet |
-| dr_stretch | >= 33 dB | not measured | | | | not built yet (stretch) |
-| logic_bench | <= 0 count | not measured | | | | not built yet |
-| logic_reset | <= 0 count | not measured | | | | not built yet |
-| logic_slack | >= 0 ns | not measured | | | | not built yet |
-| logic_route | <= 0 count | not measured | | | | not built yet |
-| *project rows* | | | | | | |
-| agc_headroom | >= 200 mV | 395.28 mV | ss_hot | 395.28 to 899.96 | extracted core | met |
-| agc_in_headroom | >= 0 mV | 279.17 mV | ss_hot | 279.17 to 677.92 | extracted core | met |
-| agc_onset | >= 30 uA | 39.59 uA | ss_hot sample 11 | 39.59 to 60.348 | extracted core | met |
-| agc_onset_margin | >= 0 uA | 24.177 uA | ss_hot sample 20 | 24.177 to 57.745 | extracted core | met |
-| agc_powerup | <= 20 mV | 4.4587 mV | ss_hot sample 11 | 0.36154 to 4.4587 | extracted core | met |
-| agc_idle | <= 100 mV | 50.195 mV | ss_cold sample 22 | 12.348 to 50.195 | extracted core | met |
-| li_eye | >= 40 mV | 65.971 mV | tt sample 12 | 65.971 to 142.03 | extracted core | met |
-| li_eye_overload | >= 40 mV | 297.77 mV | ss_hot | 297.77 to 394.22 | extracted core | met |
+<!-- begin results: generated by scripts/results.py, do not edit -->
+<!-- end results -->
 
-The rows not built yet are listed, with their reasons, in `signoff/pending`, which CI prints. The
-THD row is met at every corner. Its worst value, 3.4% at ff_cold, stays above the 3% aimed for,
-and at the crossing ff, 85 C, 1.71 V with passives low it reads 4.3%.
+What is still open is listed, with its reasons, in `signoff/pending`, which CI prints. The THD
+row is met at every corner, but its worst value, 3.4% at ff_cold, stays above the 3% aimed for,
+and at the crossing ff, 85 C, 1.71 V with passives low it reads 4.3%. The optical dynamic range
+(stretch) falls short of 33 dB at ss_hot, where the model's overload is 1.78 mA pp.
 
 The same rows at four crossings of supply, temperature and passives (ss, -40 C and ss, 85 C at
 1.71 V with passives low; ff, 85 C, 1.71 V with passives low; ff, -40 C, 1.89 V with passives
@@ -79,8 +58,8 @@ high) come from `signoff run signoff/crossings.toml`, also on the extracted core
 `runs/crossings.md` records them. The core's own rows (core_zt, core_bw), its DRC and its LVS come
 from `signoff run signoff/tia_core.toml`, which `doc/layout.md` describes.
 
-The figures below are made by `make plots` from the tt runs of the same sign-off (benches `ac`,
-`agc` and `chan`, with the extracted core).
+The figures below are made by `make plots` from the tt runs of the same sign-off. The datasheet
+(`doc/datasheet.md`) shows the rest.
 
 ![Transimpedance at OUT](doc/response_tt.png)
 ![AGC acquisition](doc/agc_tt.png)
@@ -109,6 +88,26 @@ make layout
 make layout-picture
 ```
 
+The sequencer `tmseq` is synthesised onto the kit's standard cells by `make tmseq`, which also
+writes its SPICE netlist for the benches and which `make signoff` does first. `make tmseq-sim` and
+`make tmseq-reset` run its testbench and its reset test in Icarus, `make tmseq-flow` takes it
+through the kit's stock OpenROAD flow, and `make tmseq-picture` redraws `doc/tmseq_layout.png`:
+
+```
+make tmseq
+make tmseq-sim
+make tmseq-reset
+make tmseq-flow
+```
+
+After a whole sign-off, `make results` rewrites the tables of this README and of the datasheet,
+and `make plots` redraws the figures in `doc/`:
+
+```
+make results
+make plots
+```
+
 Four longer runs stay outside CI and write their verdicts, failures too, to `runs/`. `make
 crossings` runs the shortest benches at four crossings of supply, temperature and passives
 (`signoff/crossings.toml`, which CI also runs), `make test-read-300` and `make onset-300` run
@@ -124,8 +123,9 @@ make model-sweep
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a
 last line of `SIGNOFF PASS` is signed off. While rows are open, the run ends `SIGNOFF OPEN` or
-`SIGNOFF FAIL`, and `signoff/pending` says why. ngspice 45, Magic, netgen, KLayout and the sky130 kit in `$PDK_ROOT`
-are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
+`SIGNOFF FAIL`, and `signoff/pending` says why. ngspice 45, Magic, netgen, KLayout, Yosys,
+Icarus Verilog, OpenROAD with the flow in `$FLOW_HOME` and the sky130 kit in `$PDK_ROOT` are needed
+too. `.ci/run` installs the Python packages in `requirements.txt`.
 
 ## Ports
 
@@ -136,8 +136,11 @@ are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
 | OUTREF | output | Slicing reference for the limiting amplifier's second input: OUT low-passed at 0.75 MHz (100 kOhm, 2.1 pF). It must drive a gate only, because any DC load shifts it from the mean of OUT. |
 | TOUT | output | Test output for the wafer tester: OUT through 10 kOhm, to an analog pad. |
 | ITEST | input | Test current. The tester draws 100 uA out of this pin. Left open in the product. |
-| TEST_EN | input | Test mode (IP top `preamp`). While high, 10 uA are stepped into IN and the AGC is held idle. |
-| INJ_EN, AGC_HOLD | input | Injector enable and AGC hold (analog top `preamp_ana`). `preamp` drives both from TEST_EN through kit inverters. |
+| TEST_EN | input | Test mode (IP top `preamp`), into the sequencer only. While it is low, every flop of the sequencer is cleared. |
+| TCK | input | Sequencer clock, 10 MHz at most. Tied low in the product. |
+| RST_N | input | Sequencer reset, active low. Tied high in the product. |
+| TRDY | output | Test read ready: TOUT holds the stepped level. |
+| INJ_EN, AGC_HOLD | input | Injector enable and AGC hold (analog top `preamp_ana`), driven by the sequencer in `preamp`. |
 | VDD, VSS | supply | 1.71 to 1.89 V, -40 to 85 C. |
 
 ## Blocks
@@ -155,7 +158,8 @@ are needed too. `.ci/run` installs the Python packages in `requirements.txt`.
 | `buf` | `cells/buf.sp` | `pfet_01v8_lvt` source follower in its own n-well, 0.75 mA from a degenerated source |
 | `channel` | `cells/channel.sp` | all of the above, the OUTREF low-pass and the TOUT resistors, with the input device's gate as its own port (GATE) |
 | `preamp_ana` | `cells/preamp_ana.sp` | analog top: `channel` with GATE joined to IN |
-| `preamp` | `cells/preamp.sp` | IP top: `preamp_ana` with TEST_EN decoded by kit inverters |
+| `tmseq` | `rtl/tmseq.sv` | test-mode sequencer on `sky130_fd_sc_hd`: AGC_HOLD on the second TCK edge after TEST_EN, INJ_EN 16 periods later, TRDY 16 after that (`doc/logic.md`) |
+| `preamp` | `cells/preamp.sp` | IP top: `preamp_ana` with `tmseq` from its gate netlist (`build/tmseq/tmseq.sp`) |
 
 Each IBIAS pin is a 20 uA current sunk by the bias block from a diode-connected PMOS in the block.
 The benches (`benches/`) include the photodiode model (0.6 pF, 20 Ohm), the kit's analog pad with
@@ -164,4 +168,6 @@ amplifier's input stage, and in test mode the tester's forced current and voltme
 (`benches/lib/frontend.sp`).
 
 Design notes are in `doc/`: the design review (`doc/design_review.rst`), the failures met while
-designing (`doc/failures.md`) and the datasheet with the tester's procedure (`doc/datasheet.md`).
+designing (`doc/failures.md`), the model (`doc/model.md`), the sequencer and its flow
+(`doc/logic.md`), the core's layout (`doc/layout.md`) and the datasheet with the tester's procedure
+(`doc/datasheet.md`).

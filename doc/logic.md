@@ -75,31 +75,31 @@ only keeps the outputs well inside a TCK cycle.
 
 ## Results
 
-From `signoff sim signoff/preamp.toml tmseq_flow -j 1`, which gave the same figures as
-`make tmseq-flow`:
+From `signoff sim signoff/preamp.toml tmseq_flow` on the RTL of this commit (`make tmseq-flow` runs
+the same script):
 
 | Figure | Value | Set by |
 |---|---|---|
-| setup_slow_ns | 9.2655 ns | recovery of count[5] after the release of TEST_EN, against the 10 ns bound |
-| hold_slow_ns | 0.9262 ns | count[0] to itself |
-| setup_fast_ns | 9.6940 ns | recovery after the release of TEST_EN |
-| hold_fast_ns | 0.2547 ns | count[0] to itself |
-| wns_ns | 0.2547 ns | least of the four above (row logic_slack, at least 0) |
+| setup_slow_ns | 9.3137 ns | recovery of TRDY's flop after the release of TEST_EN, against the 10 ns bound |
+| hold_slow_ns | 0.8781 ns | count[0] to itself |
+| setup_fast_ns | 9.7148 ns | recovery after the release of TEST_EN |
+| hold_fast_ns | 0.2399 ns | count[0] to itself |
+| wns_ns | 0.2399 ns | least of the four above (row logic_slack, at least 0) |
 | drc_violations | 0 | |
 | antenna_nets | 0 | |
 | violations | 0 | row logic_route, at most 0 |
-| cells | 48 | |
-| cell_area_um2 | 565.54 um2 | |
+| cells | 36 | |
+| cell_area_um2 | 502.98 um2 | |
 
 The setup figures are set by the bound on the asynchronous inputs. At the slow corner the outputs
-have 17.5 ns of slack against their 20 ns budget, and the register paths 96.3 ns. `violations` is
+have 17.6 ns of slack against their 20 ns budget, and the register paths 95.7 ns. `violations` is
 the number of entries in the detailed router's DRC report (`5_route_drc.rpt`, checked against the
 final count in the router's log) plus the number of nets that `check_antennas` finds breaking an
 antenna rule on the final database. The flow's KLayout DRC and LVS of the GDS are not run, and their
 results are not in these figures.
 
-The 48 cells leave out taps and fill. Synthesis gives 40 cells (470.5 um2), ten of them
-sky130_fd_sc_hd__dfrtp_1 flops. Before placement the flow removes the one buffer that synthesis put
-in, and it adds five port buffers, three clock-tree buffers and one hold buffer
-(sky130_fd_sc_hd__dlygate4sd3_1) ahead of the second synchroniser flop. Without the hold buffer, the
-flow saw 0.156 ns of hold slack at that flop, less than its 0.2 ns margin.
+The 36 cells leave out taps and fill. The flow's synthesis gives 27 cells (411.6 um2), nine of them
+sky130_fd_sc_hd__dfrtp_1 flops: two for the synchroniser, five for the counter, and the INJ_EN and
+TRDY flops. Before placement the flow removes one buffer, and it adds five port buffers, clock-tree
+buffers and one hold buffer (sky130_fd_sc_hd__dlygate4sd3_1). Before the hold buffer the flow saw
+0.161 ns of hold slack at the second synchroniser flop, less than its 0.2 ns margin.
