@@ -307,3 +307,12 @@ photocurrent of 2 mA with the AGC closed leaves VCTL 0.19 V under its ceiling, a
 of row `agc_headroom`, while the `agc` bench's 100 MHz sine leaves 0.40 V. It is not fixed: a
 stronger feedback shunt or a higher ceiling would be needed, and a transistor run of a long-run
 pattern at 2 mA pp should first show which of the two cases the AGC follows.
+
+Attempt 1, a higher ceiling: the integrator's output mirror (`xml1`, `xml2`, `xmo1`, `xmo2` in
+`cells/agc_int.sp`) was doubled in width to 64/4 um. At ss_hot (`signoff sim signoff/preamp.toml
+model --corner ss_hot` and `agc`) the ceiling at 2 mA already sits at 1.674 V, 36 mV under the
+1.71 V supply, and it did not move. VCTL at 2 mA became 1.494 V, the overload 1.75 mA pp and the
+dynamic range 32.3 dB, slightly worse, and row `agc_headroom` read 404 mV, about its 0.40 V before. The change
+was not kept. The ceiling has no room left to give, so the remedy is a stronger feedback shunt
+(wider native devices in the drawn core), which needs VCTL lower for the same 2 mA; it moves the
+input capacitance and the core's layout and is left for a later issue.
