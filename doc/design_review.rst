@@ -60,8 +60,8 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - medium
      - Running the testmode samples through the sequencer would take 25 to 50 minutes of CI.
      - ``testmode`` drives ``preamp_ana`` directly through 1 kOhm drivers with 1 ns edges,
-       3 us of transient.
-     - CI wall time, printed by ``.ci/run``.
+       3 us of transient. The whole sequence through the sequencer runs once, at tt.
+     - CI wall time, printed by ``.ci/run``; ``testseq`` (about 90 s).
    * - R8
      - medium
      - On a 100 us ramp the supply still rises after 1.71 V, so a supply-sensitive bias misses a
@@ -78,11 +78,12 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - high
      - With TCK stopped and RST_N tied high, the sequencer's flops can power up with AGC_HOLD or
        INJ_EN high, and nothing clears them.
-     - The sequencer is not built yet. Its description carries the rule: every flop resets
-       asynchronously while RST_N or TEST_EN is low, and a logic case runs with no clock and
-       RST_N high. Until then ``preamp`` derives INJ_EN and AGC_HOLD from TEST_EN through
-       inverters alone, so they follow TEST_EN with no state.
-     - Pending (sequencer); ``power``, ``chan`` run ``preamp`` with TEST_EN low.
+     - Every flop of ``tmseq`` is cleared asynchronously while RST_N or TEST_EN is low, so
+       TEST_EN low alone holds AGC_HOLD, INJ_EN and TRDY low with no clock. ``preamp`` runs the
+       sequencer from its gate netlist on the kit's transistors.
+     - ``tmseq_reset`` (row logic_reset) on the RTL and the gate netlist, with TCK stopped and
+       RST_N high among its seven cases; ``testseq`` (row testseq_idle) on transistors from the
+       supply ramp; the fault ``tmseq_clear_by_reset_only`` is caught by logic_reset.
    * - S2
      - high
      - A bias that never starts on the slow ramp reads as settled at once, and the 1 us ramp

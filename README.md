@@ -103,7 +103,10 @@ Figures from `signoff run signoff/preamp.toml -j 8`.
 What is still open is listed, with its reasons, in `signoff/pending`, which CI prints. The THD
 row is met at every corner, but its worst value, 3.4% at ff_cold, stays above the 3% aimed for,
 and at the crossing ff, 85 C, 1.71 V with passives low it reads 4.3%. The optical dynamic range
-(stretch) falls short of 33 dB at ss_hot, where the model's overload is 1.78 mA pp.
+(stretch) falls short of 33 dB at ss_hot, where the model's overload is 1.78 mA pp, and the model
+reads the bandwidth 12% fast at ff_cold against the 5% aimed for. The sign-off prints the first as a
+missed stretch row and judges row model_bw at tt alone, so the run ends SIGNOFF PASS while both
+stay open in `signoff/pending`.
 
 The same rows at four crossings of supply, temperature and passives (ss, -40 C and ss, 85 C at
 1.71 V with passives low; ff, 85 C, 1.71 V with passives low; ff, -40 C, 1.89 V with passives
@@ -175,8 +178,8 @@ make model-sweep
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a
-last line of `SIGNOFF PASS` is signed off. While rows are open, the run ends `SIGNOFF OPEN` or
-`SIGNOFF FAIL`, and `signoff/pending` says why. ngspice 45, Magic, netgen, KLayout, Yosys,
+last line of `SIGNOFF PASS` is signed off. A run with a failing row on the pending list ends
+`SIGNOFF OPEN`, and one with any other failure `SIGNOFF FAIL`. ngspice 45, Magic, netgen, KLayout, Yosys,
 Icarus Verilog, OpenROAD with the flow in `$FLOW_HOME` and the sky130 kit in `$PDK_ROOT` are needed
 too. `.ci/run` installs the Python packages in `requirements.txt`.
 
