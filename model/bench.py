@@ -18,9 +18,9 @@ HEADROOM_V = 0.2
 DECKS = ("input", "gain", "feedback", "channel")
 
 # The model leaves out the channel's distortion (each state is linear about its DC operating
-# point), the AGC loop's response to the data, the feedback path's own capacitance, the
-# photodiode's shot noise, the limiting amplifier's offset and noise, clock jitter, and
-# mismatch. Its devices are those of the corner, with no sample drawn.
+# point), the AGC loop's response to the data, the photodiode's shot noise, the limiting
+# amplifier's offset and noise, clock jitter, and mismatch. Its devices are those of the
+# corner, with no sample drawn.
 
 
 class State:
@@ -199,7 +199,9 @@ def main():
     # figures
     figure("a0", model.a0)
     figure("output_pole_mhz", model.output_pole_hz / 1e6)
+    figure("second_pole_mhz", model.second_pole_hz / 1e6)
     figure("rf_ohm", model.r_f)
+    figure("cf_ff", model.c_f * 1e15)
     figure("cin_ff", model.c_in * 1e15)
     figure("buffer_gain", model.buffer_gain)
     figure("buffer_pole_mhz", model.buffer_pole_hz / 1e6)

@@ -13,7 +13,8 @@ def butterworth_tia(a0=19.0, r=5e3, c=1e-12):
     b = 2 * (1 + a0) - 2
     ratio = (b - np.sqrt(b * b - 4)) / 2
     tau = ratio * rc
-    model = tia.Tia(a0, 1 / (2 * np.pi * tau), r, r, c, 1.0, 1e15)
+    model = tia.Tia(a0=a0, output_pole_hz=1 / (2 * np.pi * tau), second_pole_hz=np.inf, r_in=r,
+                    r_f=r, c_in=c, c_f=0.0, buffer_gain=1.0, buffer_pole_hz=1e15)
     natural = np.sqrt((1 + a0) / (rc * tau)) / (2 * np.pi)
     return model, natural
 
@@ -52,17 +53,76 @@ def test_two_pole_bandwidth_moves_with_the_input_capacitance():
     assert slow.bandwidth() == pytest.approx(butterworth_tia()[1] / 2, rel=2e-3)
 
 
+KNOWN = tia.Tia(a0=18.0, output_pole_hz=700e6, second_pole_hz=2.5e9, r_in=4.8e3, r_f=3.6e3,
+                c_in=1.15e-12, c_f=14e-15, buffer_gain=0.9, buffer_pole_hz=1.3e9)
+FIELDS = ("a0", "output_pole_hz", "second_pole_hz", "r_in", "r_f", "c_in", "c_f", "buffer_gain",
+          "buffer_pole_hz")
+
+
+def test_feedback_capacitance_sets_the_last_pole():
+    print("gain stage of 1e6 with no poles: Z_t is R_F parallel to C_F, 5 kOhm and 20 fF at 1.59 GHz")
+    model = tia.Tia(a0=1e6, output_pole_hz=np.inf, second_pole_hz=np.inf, r_in=5e3, r_f=5e3,
+                    c_in=1e-12, c_f=20e-15, buffer_gain=1.0, buffer_pole_hz=np.inf)
+    frequency = np.logspace(6, 11, 5001)
+    expected = 1 / (2 * np.pi * 5e3 * 20e-15)
+    assert tia.bandwidth(frequency, model.tia_out(frequency)) == pytest.approx(expected, rel=2e-3)
+    assert abs(model.tia_out(tia.MID_BAND_HZ)) == pytest.approx(5e3, rel=1e-3)
+
+
 def test_fits_recover_the_blocks():
     print("block responses of a known model, fitted back")
-    known = tia.Tia(18.0, 700e6, 4.8e3, 3.6e3, 1.15e-12, 0.9, 1.3e9)
     frequency = np.logspace(4, np.log10(2e10), 253)
     s = 2j * np.pi * frequency
-    gain = known.gain_stage(frequency)
-    impedance = 1 / (1 / known.r_in + s * known.c_in)
-    feedback = np.full_like(s, 1 / known.r_f)
-    fitted = tia.from_blocks(frequency, gain, feedback, impedance, known.buffer(frequency))
-    for name in ("a0", "output_pole_hz", "r_in", "r_f", "c_in", "buffer_gain", "buffer_pole_hz"):
-        assert getattr(fitted, name) == pytest.approx(getattr(known, name), rel=1e-3), name
+    gain = KNOWN.gain_stage(frequency)
+    impedance = 1 / (1 / KNOWN.r_in + s * KNOWN.c_in)
+    fitted = tia.from_blocks(frequency, gain, KNOWN.feedback(frequency), impedance,
+                             KNOWN.buffer(frequency))
+    for name in FIELDS:
+        assert getattr(fitted, name) == pytest.approx(getattr(KNOWN, name), rel=1e-3), name
+
+
+@pytest.mark.parametrize("poles", [(700e6, 2.5e9), (1.25e9, 1.25e9), (3e9, 800e6)])
+def test_gain_stage_fit_recovers_two_poles(poles):
+    print(f"gain of 17.5 with poles at {poles[0] / 1e6:g} and {poles[1] / 1e6:g} MHz")
+    frequency = np.logspace(4, np.log10(2e10), 253)
+    s = 2j * np.pi * frequency
+    response = 17.5 / ((1 + s / (2 * np.pi * poles[0])) * (1 + s / (2 * np.pi * poles[1])))
+    gain, output_pole, second_pole = tia.fit_gain_stage(frequency, response)
+    assert gain == pytest.approx(abs(tia.at_mid_band(frequency, response)), rel=1e-9)
+    assert output_pole == pytest.approx(min(poles), rel=1e-3)
+    assert second_pole == pytest.approx(max(poles), rel=1e-3)
+
+
+def test_gain_stage_fit_of_one_pole():
+    print("gain of 4 with one pole at 2 GHz: the second pole goes out of the band")
+    frequency = np.logspace(4, np.log10(2e10), 253)
+    response = 4 / (1 + 1j * frequency / 2e9)
+    _, output_pole, second_pole = tia.fit_gain_stage(frequency, response)
+    assert output_pole == pytest.approx(2e9, rel=1e-3)
+    assert second_pole > 100 * tia.FIT_TOP_HZ
+
+
+def test_gain_stage_without_a_pole_fails():
+    print("a flat gain stage has no pole to fit")
+    frequency = np.logspace(4, np.log10(2e10), 253)
+    with pytest.raises(ValueError, match="no pole"):
+        tia.fit_gain_stage(frequency, np.full(253, 18.0 + 0j))
+
+
+def test_gain_stage_fit_needs_the_band():
+    print("a sweep that stops at 12 MHz")
+    frequency = np.logspace(4, np.log10(12e6), 124)
+    with pytest.raises(ValueError, match="too few points"):
+        tia.fit_gain_stage(frequency, 18 / (1 + 1j * frequency / 1e9))
+
+
+def test_feedback_fit_known():
+    print("4.2 kOhm and 15 fF from TIA_OUT into IN")
+    frequency = np.logspace(4, np.log10(2e10), 253)
+    feedback = 1 / 4.2e3 + 2j * np.pi * frequency * 15e-15
+    r_f, c_f = tia.fit_feedback(frequency, feedback)
+    assert r_f == pytest.approx(4.2e3, rel=1e-6)
+    assert c_f == pytest.approx(15e-15, rel=1e-6)
 
 
 def test_isi_distribution_known():

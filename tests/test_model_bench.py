@@ -9,7 +9,8 @@ import pytest
 from model import bench, link, optics, spice, tia
 
 CASES = Path(__file__).resolve().parent / "cases"
-KNOWN = tia.Tia(18.0, 700e6, 4.8e3, 3.6e3, 1.15e-12, 0.9, 1.3e9)
+KNOWN = tia.Tia(a0=18.0, output_pole_hz=700e6, second_pole_hz=2.5e9, r_in=4.8e3, r_f=3.6e3,
+                c_in=1.15e-12, c_f=14e-15, buffer_gain=0.9, buffer_pole_hz=1.3e9)
 
 
 def write_table(path, frequency, columns, complex_values=True):
@@ -31,7 +32,7 @@ def write_state(folder, index, model=KNOWN, vctl=0.5, ceiling=1.7, v_in=0.8, vdd
     outref = out / (1 + s / (2 * np.pi * 0.75e6))
     write_table(folder / f"input_{index}.txt", frequency, [1 / (1 / model.r_in + s * model.c_in)])
     write_table(folder / f"gain_{index}.txt", frequency, [model.gain_stage(frequency)])
-    write_table(folder / f"feedback_{index}.txt", frequency, [np.full_like(s, 1 / model.r_f)])
+    write_table(folder / f"feedback_{index}.txt", frequency, [model.feedback(frequency)])
     write_table(folder / f"channel_{index}.txt", frequency, [out, tia_out, outref])
     noise_frequency = np.logspace(5, np.log10(5e9), 188)
     write_table(folder / f"noise_{index}.txt", noise_frequency,
@@ -100,7 +101,8 @@ def test_state_round_trip(tmp_path):
     write_state(tmp_path, 0)
     state = bench.State(tmp_path, 0, 0.0)
     model = state.fit()
-    for name in ("a0", "output_pole_hz", "r_in", "r_f", "c_in", "buffer_gain", "buffer_pole_hz"):
+    for name in ("a0", "output_pole_hz", "second_pole_hz", "r_in", "r_f", "c_in", "c_f",
+                 "buffer_gain", "buffer_pole_hz"):
         assert getattr(model, name) == pytest.approx(getattr(KNOWN, name), rel=1e-3), name
     assert state.headroom == pytest.approx(1.2)
     assert state.input_headroom == pytest.approx(1.0)
