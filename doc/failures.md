@@ -296,13 +296,22 @@ deck now drives IN, and a separate deck measures the current that TIA_OUT feeds 
 
 ## Feedback capacitance in the model
 With the feedback path's measured 13 fF in the model and a single-pole gain stage, the model's
-bandwidth read 13% below the transistors' at tt. The capacitance is left out, and the output pole
-is fitted to the complex gain from 10 MHz to 1 GHz, which puts the model within 1.5% at tt and the
-slow corners. At ff_cold it still reads 12% fast (`doc/model.md`).
+bandwidth read 13% below the transistors' at tt. With the capacitance left out and the single
+pole fitted to the complex gain from 10 MHz to 1 GHz, the model read within 1.5% at tt and the
+slow corners but 12% fast at ff_cold. A single pole cannot follow the gain stage's magnitude and
+phase together near the loop's crossover (at ff_cold it read 8% low in magnitude and 4 degrees
+short in phase at 700 MHz), and leaving the capacitance out made up for that at some corners and
+not at others. With the measured gain and feedback in place of their fits, the equations read
+at most 1% fast at every corner.
+
+The gain stage is now fitted with two real poles over the same band, and the feedback path is
+1/r_f + s C_f with C_f fitted to the feedback deck. `signoff sim signoff/preamp.toml model
+--corner CORNER` reads `bw_err_pct` at +1.6% at tt, +0.6% at ss_hot, +1.6% at ss_cold and +2.4%
+at ff_cold.
 
 ## Overload short of 2 mA pp at ss, 85 C
 The model puts the overload at ss_hot at 1.78 mA pp (10 dB extinction ratio), below the
-specification's 2 mA pp, and the dynamic range at 32.4 dB, below the stretch row's 33 dB. A DC
+specification's 2 mA pp, and the dynamic range at 32.5 dB, below the stretch row's 33 dB. A DC
 photocurrent of 2 mA with the AGC closed leaves VCTL 0.19 V under its ceiling, against the 0.2 V
 of row `agc_headroom`, while the `agc` bench's 100 MHz sine leaves 0.40 V. It is not fixed: a
 stronger feedback shunt or a higher ceiling would be needed, and a transistor run of a long-run

@@ -11,15 +11,17 @@ and overload over a 2^23-1 PRBS at 622 Mbit/s.
 At one AGC state the transimpedance at OUT is
 
 ```
-Z_t(s) = -A(s) / (1/r_in + s C_in + A(s)/r_f) * H_b(s)
-A(s)   = A0 / (1 + s/w_o)
+Z_t(s) = -A(s) / (1/r_in + s C_in + A(s) (1/r_f + s C_f)) * H_b(s)
+A(s)   = A0 / ((1 + s/w_o) (1 + s/w_2))
 H_b(s) = g_b / (1 + s/w_b)
 ```
 
 A(s) is the gain stage from IN to TIA_OUT, loaded by everything on TIA_OUT (feedback resistor,
-shunts, buffer, detector and wiring). C_in is the whole input capacitance (photodiode, pad,
-input device, injector, shunts, wiring). At AGC idle r_in and r_f are both the feedback resistor
-R_F, and Z_t has the two poles that the design places. The AGC's feedback shunt lowers r_in by
+shunts, buffer, detector and wiring). w_o is its output pole at TIA_OUT, and the second pole w_2
+takes up the stage's excess phase above it. C_in is the whole input capacitance with TIA_OUT at AC
+ground (photodiode, pad, input device, injector, shunts, wiring and the feedback path). C_f is the
+feedback path's own capacitance, which the gain stage multiplies into the loop as it does R_F. At
+AGC idle r_in and r_f are both the feedback resistor R_F. The AGC's feedback shunt lowers r_in by
 its channel conductance and r_f by that and its transconductance too, because its gate is held at
 VCTL while its source moves with TIA_OUT. H_b is the buffer into the limiting amplifier's input
 stage.
@@ -40,16 +42,20 @@ short a node at AC while leaving the DC loop, and with it the AGC state, alone.
 | Deck | Drive | Measured | Gives |
 |---|---|---|---|
 | `input.sp` | photocurrent, TIA_OUT at AC ground | impedance at the photodiode | r_in, C_in |
-| `gain.sp` | IN (and the input device's gate) | TIA_OUT over IN | A0, w_o |
-| `feedback.sp` | TIA_OUT, IN at AC ground | current into IN over TIA_OUT | r_f |
+| `gain.sp` | IN (and the input device's gate) | TIA_OUT over IN | A0, w_o, w_2 |
+| `feedback.sp` | TIA_OUT, IN at AC ground | current into IN over TIA_OUT | r_f, C_f |
 | `channel.sp` | photocurrent | OUT, TIA_OUT, OUTREF, `.noise` at OUT, VCTL and its ceiling, V(IN) | buffer, OUTREF pole, noise, AGC state, the transistors' bandwidth |
 
-Conductances and gains are read at 10 MHz, the specification's mid-band. The poles are fitted
-from 10 MHz to 1 GHz: the gain stage's to the complex gain, and the buffer's to the magnitude
-alone. The gain stage is driven at IN rather than at its gate alone, because the current that the
-feedback path passes forward from IN to TIA_OUT rivals the input device once the AGC has cut the
-gain. The ceiling of VCTL comes from a second integrator with 0.1 V of error, as in the `agc`
-bench.
+Conductances and gains are read at 10 MHz, the specification's mid-band. Poles and capacitances
+are fitted from 10 MHz to 1 GHz. The gain stage's two poles are fitted to its complex gain, so
+that its excess phase near the loop's crossover counts as it does in the closed loop. They are
+fitted as time constants bounded at zero, so a stage that the AGC has cut to a single pole
+returns w_2 at infinity. C_in and C_f are fitted to the imaginary parts of their admittances, and
+the buffer's pole to its magnitude alone, because the buffer's Cgs passes a zero that a single
+pole cannot follow in phase. The gain stage is driven at IN rather than at its gate alone,
+because the current that the feedback path passes forward from IN to TIA_OUT rivals the input
+device once the AGC has cut the gain. The ceiling of VCTL comes from a second integrator with
+0.1 V of error, as in the `agc` bench.
 
 The bench fails, and prints no figure, when ngspice reports an error or a result file is missing,
 short or unreadable.
@@ -82,9 +88,9 @@ must meet the BER target too. A state is a DC photocurrent equal to the ones' ph
 which the peak detector follows. Between two states the limit is interpolated on a log scale. The
 dynamic range is overload over sensitivity in optical dB.
 
-The model leaves out the channel's distortion (each state is linear about its operating point),
-the AGC loop's response to the data, the feedback path's own capacitance of about 13 fF, the
-photodiode's shot noise, the limiting amplifier's offset and noise, clock jitter, and mismatch.
+The model leaves out the channel's distortion (each state is linear about its operating point), the
+AGC loop's response to the data, the photodiode's shot noise, the limiting amplifier's offset and
+noise, clock jitter, and mismatch.
 
 ## Figures
 
@@ -95,26 +101,35 @@ row `dr_stretch` is a stretch row.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | A0 | 19.4 | 20.3 | 22.7 | 17.7 |
-| Output pole (MHz) | 650 | 522 | 563 | 890 |
+| Output pole, second pole (MHz) | 989, 2010 | 778, 1734 | 763, 2328 | 1264, 3087 |
 | R_F (kOhm) | 5.00 | 5.79 | 5.50 | 4.21 |
+| C_f (fF) | 13.0 | 14.8 | 12.8 | 14.9 |
 | C_in (pF) | 1.160 | 1.164 | 1.158 | 1.156 |
 | Buffer gain, pole (MHz) | 0.918, 1225 | 0.914, 1045 | 0.923, 1125 | 0.922, 1489 |
-| Mid-band Z_t (dBOhm) | 72.80 | 74.07 | 73.75 | 71.31 |
-| Bandwidth, model (MHz) | 660.8 | 580.2 | 665.1 | 744.2 |
+| Mid-band Z_t (dBOhm) | 72.80 | 74.06 | 73.74 | 71.31 |
+| Bandwidth, model (MHz) | 663.2 | 578.9 | 666.0 | 680.3 |
 | Bandwidth, transistors (MHz) | 652.8 | 575.7 | 655.3 | 664.3 |
-| Bandwidth error (`bw_err_pct`) | +1.2% | +0.8% | +1.5% | +12.0% |
+| Bandwidth error (`bw_err_pct`) | +1.6% | +0.6% | +1.6% | +2.4% |
 | OUTREF pole (MHz) | 0.747 | 0.587 | 0.624 | 0.982 |
-| Input noise in the receive band (nA rms) | 76.6 | 80.2 | 64.3 | 70.4 |
-| Sensitivity (uA pp) | 0.98 | 1.02 | 0.82 | 0.93 |
-| Sensitivity (dBm) | -31.5 | -31.3 | -32.3 | -31.7 |
+| Input noise in the receive band (nA rms) | 74.2 | 76.9 | 61.6 | 68.0 |
+| Sensitivity (uA pp) | 0.97 | 0.99 | 0.79 | 0.92 |
+| Sensitivity (dBm) | -31.6 | -31.5 | -32.5 | -31.8 |
 | Overload (mA pp) | 2.92 | 1.78 | 2.66 | 3.60 |
 | Overload (dBm) | +3.2 | +1.1 | +2.8 | +4.2 |
-| Dynamic range (`dr_db`) | 34.7 dB | 32.4 dB | 35.1 dB | 35.9 dB |
+| Dynamic range (`dr_db`) | 34.8 dB | 32.5 dB | 35.3 dB | 35.9 dB |
 
-At ff_cold the model reads 12% fast. There the transistors' gain stage sags by 0.3 dB between 10
-and 100 MHz. With the measured gain and feedback in place of their fits, the same equations read
-1% fast at both tt and ff_cold, so the error is that of the single-pole gain stage without the
-feedback capacitance.
+The model reads 0.6% to 2.4% fast at AGC idle. Most of what is left comes from the input node,
+whose conductance rises with the square of frequency (from 236 uS at 10 MHz to 494 uS at 1 GHz
+at ff_cold) while the model holds it at its mid-band value. With the measured input admittance
+in place of its fit, the model reads -1.1% to +0.1%. At ff_cold the gain stage also sags by
+0.3 dB between 10 and 100 MHz, which its two poles do not follow.
+
+Above the AGC onset the fits describe the blocks less well, and the model's bandwidth at the AGC
+states (`model_agc.csv`) differs from the transistors' by -16% to +22% at tt and by up to +68%
+at ff_cold. There the gain stage peaks between 3 and 10 MHz and settles lower from 30 MHz up, by
+7% to 8% at tt and by 13% to 17% at ff_cold, so the gain read at 10 MHz overstates the gain in
+the loop. The equations themselves still hold: with every block's measured response in place of
+its fit they read within 6% at every regulated state at tt and ff_cold.
 
 At ss_hot the overload falls short of the specification's 2 mA pp, and the dynamic range of the
 stretch row's 33 dB. A DC photocurrent of 2 mA, which stands for a long run of ones, leaves VCTL
@@ -127,9 +142,9 @@ open.
 Row `model_sensitivity` holds the model's sensitivity at every corner to -29 dBm, the figure that
 Chen 2006 measured on its 622 Mbit/s preamplifier (section 5.5). Its fault,
 `tests/faults/outref_resistor_length.patch`, shortens the OUTREF resistor tenfold. The reference
-then follows OUT at 7 MHz, and over the PRBS's long runs the sensitivity falls to -27.5 dBm at
-tt, -28.5 dBm at ss_hot and -26.1 dBm at ff_cold, which the row refuses. At ss_cold it falls to
--29.2 dBm, which the row still takes.
+then follows OUT at 7 MHz, and over the PRBS's long runs the sensitivity falls to -27.7 dBm at
+tt, -28.6 dBm at ss_hot and -26.2 dBm at ff_cold, which the row refuses. At ss_cold it falls to
+-29.4 dBm, which the row still takes.
 
 ## Files for the datasheet
 
@@ -147,11 +162,10 @@ run):
 ## Longer record
 
 `make model-sweep` runs the bench at every corner with 48 AGC states from 1 uA to 6 mA
-(`MODEL_STATES=sweep`), about 2.5 minutes a corner, and records the verdicts and each corner's
+(`MODEL_STATES=sweep`), about 2 minutes a corner, and records the verdicts and each corner's
 `model_agc.csv` in `runs/model_sweep.md`. `signoff sim` judges every row at the corner it runs,
-so the record's exit status is 1 from row `model_bw` at ff_cold, which the sign-off judges at tt
-alone.
+so the record also judges row `model_bw` at the three corners where the sign-off does not.
 
 The finer steps move the overload little: 2.92 mA pp at tt, 1.77 at ss_hot and 2.67 at ss_cold.
 At ff_cold they find the transimpedance collapsing near 4.1 mA of DC photocurrent, where the eye
-fails, so the overload there is 3.10 mA pp (dynamic range 35.2 dB) against the CI bench's 3.60.
+fails, so the overload there is 3.10 mA pp (dynamic range 35.3 dB) against the CI bench's 3.60.
