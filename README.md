@@ -103,10 +103,9 @@ Figures from `signoff run signoff/preamp.toml -j 8`.
 What is still open is listed, with its reasons, in `signoff/pending`, which CI prints. The THD
 row is met at every corner, but its worst value, 3.4% at ff_cold, stays above the 3% aimed for,
 and at the crossing ff, 85 C, 1.71 V with passives low it reads 4.3%. The optical dynamic range
-(stretch) falls short of 33 dB at ss_hot, where the model's overload is 1.78 mA pp, and the model
-reads the bandwidth 12% fast at ff_cold against the 5% aimed for. The sign-off prints the first as a
-missed stretch row and judges row model_bw at tt alone, so the run ends SIGNOFF PASS while both
-stay open in `signoff/pending`.
+(stretch) falls short of 33 dB at ss_hot, where the model's overload is 1.78 mA pp. The sign-off
+prints it as a missed stretch row, so the run ends SIGNOFF PASS while it stays open in
+`signoff/pending`.
 
 The same rows at four crossings of supply, temperature and passives (ss, -40 C and ss, 85 C at
 1.71 V with passives low; ff, 85 C, 1.71 V with passives low; ff, -40 C, 1.89 V with passives
