@@ -95,34 +95,39 @@ row `dr_stretch` is a stretch row.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | A0 | 19.4 | 20.3 | 22.7 | 17.7 |
-| Output pole (MHz) | 650 | 522 | 563 | 890 |
+| Output pole (MHz) | 641 | 511 | 555 | 876 |
 | R_F (kOhm) | 5.00 | 5.79 | 5.50 | 4.21 |
-| C_in (pF) | 1.160 | 1.164 | 1.158 | 1.156 |
+| C_in (pF) | 1.161 | 1.163 | 1.159 | 1.157 |
 | Buffer gain, pole (MHz) | 0.918, 1225 | 0.914, 1045 | 0.923, 1125 | 0.922, 1489 |
 | Mid-band Z_t (dBOhm) | 72.80 | 74.07 | 73.75 | 71.31 |
-| Bandwidth, model (MHz) | 660.8 | 580.2 | 665.1 | 744.2 |
-| Bandwidth, transistors (MHz) | 652.8 | 575.7 | 655.3 | 664.3 |
-| Bandwidth error (`bw_err_pct`) | +1.2% | +0.8% | +1.5% | +12.0% |
+| Bandwidth, model (MHz) | 659.1 | 578.5 | 662.9 | 743.2 |
+| Bandwidth, transistors (MHz) | 650.1 | 590.7 | 651.4 | 668.9 |
+| Bandwidth error (`bw_err_pct`) | +1.4% | -2.1% | +1.8% | +11.1% |
 | OUTREF pole (MHz) | 0.747 | 0.587 | 0.624 | 0.982 |
-| Input noise in the receive band (nA rms) | 76.6 | 80.2 | 64.3 | 70.4 |
-| Sensitivity (uA pp) | 0.98 | 1.02 | 0.82 | 0.93 |
+| Input noise in the receive band (nA rms) | 76.7 | 80.3 | 64.4 | 70.5 |
+| Sensitivity (uA pp) | 0.99 | 1.02 | 0.82 | 0.93 |
 | Sensitivity (dBm) | -31.5 | -31.3 | -32.3 | -31.7 |
-| Overload (mA pp) | 2.92 | 1.78 | 2.66 | 3.60 |
-| Overload (dBm) | +3.2 | +1.1 | +2.8 | +4.2 |
-| Dynamic range (`dr_db`) | 34.7 dB | 32.4 dB | 35.1 dB | 35.9 dB |
+| Overload (mA pp) | 2.70 | 2.54 | 2.70 | 3.15 |
+| Overload (dBm) | +2.9 | +2.6 | +2.9 | +3.6 |
+| Dynamic range (`dr_db`) | 34.4 dB | 34.0 dB | 35.2 dB | 35.3 dB |
 
-At ff_cold the model reads 12% fast. There the transistors' gain stage sags by 0.3 dB between 10
+At ff_cold the model reads 11% fast. There the transistors' gain stage sags by 0.3 dB between 10
 and 100 MHz. With the measured gain and feedback in place of their fits, the same equations read
 1% fast at both tt and ff_cold, so the error is that of the single-pole gain stage without the
 feedback capacitance.
 
-At ss_hot the overload falls short of the specification's 2 mA pp, and the dynamic range of the
-stretch row's 33 dB. A DC photocurrent of 2 mA, which stands for a long run of ones, leaves VCTL
-only 0.19 V under its ceiling there. The `agc` bench's 100 MHz sine of 2 mA pp leaves 0.40 V,
-because it settles VCTL where a DC photocurrent of about 1.45 mA does. Which of the two a PRBS
-with long runs follows has not been simulated on transistors. With an infinite extinction ratio
-the overload at ss_hot would be 1.97 mA pp. `doc/failures.md` and `signoff/pending` carry this as
-open.
+At ss_hot the overload is set by the AGC's headroom. A DC photocurrent of 2 mA, which stands for a
+long run of ones, leaves VCTL 0.36 V under its ceiling there, and the headroom falls to the 0.2 V
+bound near 2.8 mA. The `agc` bench's 100 MHz sine of 2 mA pp leaves 0.56 V, because it settles
+VCTL where a DC photocurrent of about 1.45 mA does. Which of the two a PRBS with long runs follows
+has not been simulated on transistors, but the overload exceeds 2 mA pp in either case.
+
+At tt, ss_cold and ff_cold the overload is set by a null of the transimpedance. Near 3.5 mA of DC
+photocurrent (4 mA at ff_cold) the gain from IN to TIA_OUT passes through zero, because the
+current that the feedback shunt passes forward to TIA_OUT cancels that of the input device, and
+the eye fails there. The overload is then read at the state below the null without
+interpolation, so the 16 states put it at 2.70 mA pp at tt and ss_cold, where the finer sweep
+below finds 3.10 mA pp.
 
 Row `model_sensitivity` holds the model's sensitivity at every corner to -29 dBm, the figure that
 Chen 2006 measured on its 622 Mbit/s preamplifier (section 5.5). Its fault,
@@ -152,6 +157,5 @@ run):
 so the record's exit status is 1 from row `model_bw` at ff_cold, which the sign-off judges at tt
 alone.
 
-The finer steps move the overload little: 2.92 mA pp at tt, 1.77 at ss_hot and 2.67 at ss_cold.
-At ff_cold they find the transimpedance collapsing near 4.1 mA of DC photocurrent, where the eye
-fails, so the overload there is 3.10 mA pp (dynamic range 35.2 dB) against the CI bench's 3.60.
+The finer steps give 3.10 mA pp at tt, ss_cold and ff_cold, each the last state below the null,
+and 2.52 mA pp at ss_hot (dynamic range 33.9 dB), where the headroom sets it.
