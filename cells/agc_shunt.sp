@@ -1,19 +1,18 @@
 * AGC shunts
 .subckt agc_shunt IN TIA_OUT VDD VCTL VSS
 
-* feedback shunt, six 4 um fingers of native device on the substrate. Its threshold near
-* 0 V leaves the triode shunt 0.5 to 0.7 V of overdrive with VCTL near 1 V, large against
-* the swing across it. At 2 mA of DC light at ss, 85 C six fingers hold VCTL 0.36 V under
-* the integrator's ceiling, where five left 0.19 V
-xmf IN VCTL TIA_OUT VSS sky130_fd_pr__nfet_03v3_nvt w=24 l=0.5 nf=6
-+ ad=3.48 as=4.64 pd=25.74 ps=34.32
+* feedback shunt, five 4 um fingers of native device on the substrate. Its threshold
+* near 0 V leaves the triode shunt about 0.6 V of overdrive with VCTL near 1.2 V, large
+* against the swing across it and well under the integrator's ceiling
+xmf IN VCTL TIA_OUT VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 nf=5
++ ad=3.48 as=3.48 pd=25.74 ps=25.74
 
-* load shunt, half the feedback shunt and the same native device: it lowers A0 as the
+* load shunt, 0.4 of the feedback shunt and the same native device: it lowers A0 as the
 * feedback shunt raises the feedback factor, which holds the loop gain and its phase
-* margin over the AGC range. Two fingers against six left 47.6 degrees at ss, 85 C. Keep
-* the native fingers at 4 um, because the model is binned by finger width
-xml VDD VCTL TIA_OUT VSS sky130_fd_pr__nfet_03v3_nvt w=12 l=0.5 nf=3
-+ ad=2.32 as=2.32 pd=17.16 ps=17.16
+* margin over the AGC range. Keep the native fingers at 4 um, because the model is
+* binned by finger width
+xml VDD VCTL TIA_OUT VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * overload clamp, body on TIA_OUT in its own p-well: conducts once IN climbs a
 * threshold above TIA_OUT, which limits how far an overload from idle lifts IN

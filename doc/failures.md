@@ -310,75 +310,18 @@ The gain stage is now fitted with two real poles over the same band, and the fee
 at ff_cold.
 
 ## Overload short of 2 mA pp at ss, 85 C
-The model put the overload at ss_hot at 1.78 mA pp (10 dB extinction ratio), below the
-specification's 2 mA pp, and the dynamic range at 32.4 dB, below the stretch row's 33 dB. A DC
-photocurrent of 2 mA with the AGC closed left VCTL 0.19 V under its ceiling, against the 0.2 V
-of row `agc_headroom`, while the `agc` bench's 100 MHz sine left 0.40 V. The five-finger feedback
-shunt reached the resistance that 2 mA needs only with VCTL close to the ceiling.
+The model puts the overload at ss_hot at 1.78 mA pp (10 dB extinction ratio), below the
+specification's 2 mA pp, and the dynamic range at 32.5 dB, below the stretch row's 33 dB. A DC
+photocurrent of 2 mA with the AGC closed leaves VCTL 0.19 V under its ceiling, against the 0.2 V
+of row `agc_headroom`, while the `agc` bench's 100 MHz sine leaves 0.40 V. It is not fixed: a
+stronger feedback shunt or a higher ceiling would be needed, and a transistor run of a long-run
+pattern at 2 mA pp should first show which of the two cases the AGC follows.
 
 Attempt 1, a higher ceiling: the integrator's output mirror (`xml1`, `xml2`, `xmo1`, `xmo2` in
 `cells/agc_int.sp`) was doubled in width to 64/4 um. At ss_hot (`signoff sim signoff/preamp.toml
 model --corner ss_hot` and `agc`) the ceiling at 2 mA already sits at 1.674 V, 36 mV under the
 1.71 V supply, and it did not move. VCTL at 2 mA became 1.494 V, the overload 1.75 mA pp and the
-dynamic range 32.3 dB, slightly worse, and row `agc_headroom` read 404 mV, about its 0.40 V before.
-The change was not kept, because the ceiling has no room left to give.
-
-Attempt 2, a stronger feedback shunt: more 4 um fingers were given to the feedback shunt, so that
-it reaches the same resistance at a lower VCTL, and the load shunt followed. Each pair was drawn
-in `layout/core.py` and written in `cells/agc_shunt.sp`, and then run with `signoff sim
-signoff/preamp.toml model`, `loop` and `agc` on the extracted core:
-
-| Fingers, feedback and load shunt | Headroom at 2 mA, ss_hot | Overload, ss_hot | Least phase margin, ss_hot | THD, ss_cold | THD, tt |
-|---|---|---|---|---|---|
-| 5 and 2 (before) | 0.19 V | 1.78 mA pp | 49.2 deg | 2.71% | 1.99% |
-| 6 and 2 | 0.32 V | 2.25 mA pp | 47.6 deg | not run | not run |
-| 6 and 3 | 0.36 V | 2.54 mA pp | 53.9 deg | 1.64% | 2.26% |
-| 7 and 3 | 0.48 V | 3.15 mA pp | 52.4 deg | 4.06% | 3.44% |
-
-With six fingers against two the load shunt was only a third of the feedback shunt, and the phase
-margin fell as in "AGC load shunt too weak for the phase margin" above. Seven against three gave
-the most overload, but with its lower VCTL the THD rose towards the 5% row.
-The shunts are now six and three fingers (24 and 12 um), which holds the load shunt at half the
-feedback shunt. The core's sign-off (`signoff run signoff/tia_core.toml`) passed with DRC clean,
-50 devices matched by LVS and the core's area unchanged.
-
-Each row on the channel was then run at every corner with `signoff sim signoff/preamp.toml BENCH
---corner C` on the extracted core, the mismatch rows with their 30 samples. The figures before are
-those of the CI run in the README, which the same benches reproduced on the old shunts. Every row
-held:
-
-| Row | Before | After |
-|---|---|---|
-| zt (dBOhm) | 71.32 to 74.07 | 71.32 to 74.07 |
-| bw (MHz) | 575.8 to 663.3 | 590.3 to 667.6 |
-| noise (nA rms) | 59.26 to 75.37 | 59.33 to 76.56 |
-| pm (deg) | 49.21 to 57.53 | 53.95 to 62.41 |
-| agc_settle (us) | 0.22 to 0.64 | 0.28 to 0.51 |
-| agc_overshoot (%) | 0.03 to 1.38 | 0.05 to 2.32 |
-| agc_thd (%) | 1.99 to 3.38 | 1.64 to 2.77 |
-| agc_headroom (mV) | 395 to 900 | 561 to 992 |
-| agc_in_headroom (mV) | 279 to 678 | 282 to 678 |
-| func (mV) | 69.07 to 92.76 | 69.02 to 92.75 |
-| func_overload at tt (%) | 92.2 | 91.9 |
-| li_eye (mV) | 65.97 to 142.0 | 61.53 to 143.8 |
-| li_eye_overload (mV) | 297.8 to 394.2 | 296.4 to 392.1 |
-| agc_onset (uA) | 39.59 to 60.35 | 40.16 to 58.60 |
-| agc_onset_margin (uA) | 24.18 to 57.75 | 24.15 to 56.76 |
-| agc_powerup (mV) | 0.36 to 4.46 | 0.35 to 4.32 |
-| agc_idle (mV) | 12.35 to 50.2 | 12.92 to 49.41 |
-| test_read (%) | -1.94 to 3.63 | -1.83 to 3.56 |
-| test_agc_idle (mV) | 0.048 to 0.547 | 0.047 to 0.545 |
-| power at tt (mW) | 6.99 | 6.99 |
-| startup (us) | 0.19 to 1.99 | 0.19 to 1.99 |
-| dr_stretch (dB) | 32.41 to 35.87 | 33.96 to 35.29 |
-
-The least li_eye at tt fell from 65.97 to 61.53 mV because the changed netlist draws other
-mismatch samples, while the eye without mismatch (row func) did not move. With a second seed
-(`--seed 2`) the same bench gave 61.61 mV on the old shunts and 71.16 mV on the new.
-
-The stronger feedback shunt also brings a null of the transimpedance down to about 3.5 mA of DC
-photocurrent at tt and ss_cold and 4 mA at ff_cold. There the current that the shunt passes
-forward from IN to TIA_OUT cancels that of the input device, and the eye fails. The model's
-16 states therefore read the overload at 3 mA of DC light at tt and ss_cold (2.70 mA pp, against
-2.92 and 2.66 before) and at 3.5 mA at ff_cold (3.15 mA pp, against 3.60). The finer sweep of
-`make model-sweep` gives 3.10 mA pp at all three, each above 2 mA pp with a wide margin.
+dynamic range 32.3 dB, slightly worse, and row `agc_headroom` read 404 mV, about its 0.40 V before. The change
+was not kept. The ceiling has no room left to give, so the remedy is a stronger feedback shunt
+(wider native devices in the drawn core), which needs VCTL lower for the same 2 mA; it moves the
+input capacitance and the core's layout and is left for a later issue.

@@ -69,7 +69,7 @@ sets the corner of the filter.
 
 ## Native shunts
 
-The feedback shunt (six fingers) and the load shunt (three fingers) are `nfet_03v3_nvt`, with
+The feedback shunt (five fingers) and the load shunt (two fingers) are `nfet_03v3_nvt`, with
 4 x 0.5 um fingers on the substrate, their body on VSS through the group's p-tap ring. Magic
 extracts a gate as `nfet_03v3_nvt` only where three layers cover it, which the script draws:
 
@@ -91,7 +91,7 @@ cells. Inside HVI the diffusion and the taps are thick-oxide layers, with rules 
 | contact to gate (licon.11) | 0.055 um | 0.08 um |
 | HVI width (hvi.1) | 0.6 um | 8.9 um, one area |
 | HVI to a thin-oxide n-well (hvi.5) | 0.7 um | 1.5 um (the clamp's) |
-| HVNTM width and space (hvntm.1, hvntm.2) | 0.7 um | 3.15 um, 1.03 um |
+| HVNTM width and space (hvntm.1, hvntm.2) | 0.7 um | 2.3 um, 1.03 um |
 | thin to thick N diffusion (diff/tap.23) | 0.36 um | 6.5 um |
 | precision resistor to thick N device (rpm.9) | 0.585 um | 4.1 um |
 
@@ -140,7 +140,7 @@ The last run of the two commands above ended SIGNOFF PASS:
 | DRC, both decks | no violation | | |
 | LVS | 50 devices and 11 ports match | | |
 | core_zt (at least 70 dBOhm) | 73.55 dBOhm | 74.84 dBOhm | 72.02 dBOhm |
-| core_bw (at least 300 MHz) | 711 MHz | 645 MHz | 726 MHz |
+| core_bw (at least 300 MHz) | 723 MHz | 645 MHz | 734 MHz |
 | layout fault | caught by LVS | | |
 
 In `signoff/preamp.toml` the core has its `layout` key, so every bench of the channel simulates
@@ -149,13 +149,13 @@ the extracted core. The channel's `ac` bench was run as `signoff sim signoff/pre
 
 | Corner | zt, schematic | zt, extracted | bw, schematic | bw, extracted |
 |---|---|---|---|---|
-| tt | 72.81 dBOhm | 72.80 dBOhm | 730 MHz | 650 MHz |
-| ss_hot | 74.07 dBOhm | 74.07 dBOhm | 657 MHz | 590 MHz |
-| ss_cold | 73.76 dBOhm | 73.75 dBOhm | 752 MHz | 651 MHz |
-| ff_cold | 71.32 dBOhm | 71.32 dBOhm | 744 MHz | 668 MHz |
+| tt | 72.81 dBOhm | 72.80 dBOhm | 735 MHz | 654 MHz |
+| ss_hot | 74.07 dBOhm | 74.07 dBOhm | 664 MHz | 577 MHz |
+| ss_cold | 73.76 dBOhm | 73.75 dBOhm | 759 MHz | 657 MHz |
+| ff_cold | 71.32 dBOhm | 71.32 dBOhm | 728 MHz | 661 MHz |
 
 At tt the loop's least phase margin (`signoff sim signoff/preamp.toml loop --corner tt -j 2`)
-is 57.9 degrees extracted against 61.3 on the schematic.
+is 53.5 degrees extracted against 56.9 on the schematic.
 
 The whole channel's rows on the extracted core, at the four corners and at the crossings, are in
 the README's results table, from `signoff run signoff/preamp.toml` and `signoff run

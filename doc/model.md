@@ -131,18 +131,13 @@ at ff_cold. There the gain stage peaks between 3 and 10 MHz and settles lower fr
 the loop. The equations themselves still hold: with every block's measured response in place of
 its fit they read within 6% at every regulated state at tt and ff_cold.
 
-At ss_hot the overload is set by the AGC's headroom. A DC photocurrent of 2 mA, which stands for a
-long run of ones, leaves VCTL 0.36 V under its ceiling there, and the headroom falls to the 0.2 V
-bound near 2.8 mA. The `agc` bench's 100 MHz sine of 2 mA pp leaves 0.56 V, because it settles
-VCTL where a DC photocurrent of about 1.45 mA does. Which of the two a PRBS with long runs follows
-has not been simulated on transistors, but the overload exceeds 2 mA pp in either case.
-
-At tt, ss_cold and ff_cold the overload is set by a null of the transimpedance. Near 3.5 mA of DC
-photocurrent (4 mA at ff_cold) the gain from IN to TIA_OUT passes through zero, because the
-current that the feedback shunt passes forward to TIA_OUT cancels that of the input device, and
-the eye fails there. The overload is then read at the state below the null without
-interpolation, so the 16 states put it at 2.70 mA pp at tt and ss_cold, where the finer sweep
-below finds 3.10 mA pp.
+At ss_hot the overload falls short of the specification's 2 mA pp, and the dynamic range of the
+stretch row's 33 dB. A DC photocurrent of 2 mA, which stands for a long run of ones, leaves VCTL
+only 0.19 V under its ceiling there. The `agc` bench's 100 MHz sine of 2 mA pp leaves 0.40 V,
+because it settles VCTL where a DC photocurrent of about 1.45 mA does. Which of the two a PRBS
+with long runs follows has not been simulated on transistors. With an infinite extinction ratio
+the overload at ss_hot would be 1.97 mA pp. `doc/failures.md` and `signoff/pending` carry this as
+open.
 
 Row `model_sensitivity` holds the model's sensitivity at every corner to -29 dBm, the figure that
 Chen 2006 measured on its 622 Mbit/s preamplifier (section 5.5). Its fault,
@@ -171,5 +166,6 @@ run):
 `model_agc.csv` in `runs/model_sweep.md`. `signoff sim` judges every row at the corner it runs,
 so the record also judges row `model_bw` at the three corners where the sign-off does not.
 
-The finer steps give 3.10 mA pp at tt, ss_cold and ff_cold, each the last state below the null,
-and 2.52 mA pp at ss_hot (dynamic range 33.9 dB), where the headroom sets it.
+The finer steps move the overload little: 2.92 mA pp at tt, 1.77 at ss_hot and 2.67 at ss_cold.
+At ff_cold they find the transimpedance collapsing near 4.1 mA of DC photocurrent, where the eye
+fails, so the overload there is 3.10 mA pp (dynamic range 35.3 dB) against the CI bench's 3.60.
