@@ -1,16 +1,16 @@
 * AGC shunts
 .subckt agc_shunt IN TIA_OUT VDD VCTL VSS
 
-* feedback shunt, five 4 um fingers of native device on the substrate. Its threshold
-* near 0 V leaves the triode shunt about 0.6 V of overdrive with VCTL near 1.2 V, large
-* against the swing across it and well under the integrator's ceiling
-xmf IN VCTL TIA_OUT VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.5 nf=5
-+ ad=3.48 as=3.48 pd=25.74 ps=25.74
+* feedback shunt, six 4 um fingers of native device on the substrate. Its threshold near
+* 0 V leaves the triode shunt enough overdrive against the swing across it. Five fingers
+* needed VCTL within 0.19 V of the integrator's ceiling for 2 mA of light at ss, 85 C
+xmf IN VCTL TIA_OUT VSS sky130_fd_pr__nfet_03v3_nvt w=24 l=0.5 nf=6
++ ad=3.48 as=4.64 pd=25.74 ps=34.32
 
-* load shunt, 0.4 of the feedback shunt and the same native device: it lowers A0 as the
+* load shunt, a third of the feedback shunt and the same native device: it lowers A0 as the
 * feedback shunt raises the feedback factor, which holds the loop gain and its phase
-* margin over the AGC range. Keep the native fingers at 4 um, because the model is
-* binned by finger width
+* margin over the AGC range. A third finger put the THD at ff, 85 C, 1.71 V with passives
+* low at 5.8%. Keep the native fingers at 4 um, because the model is binned by finger width
 xml VDD VCTL TIA_OUT VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 nf=2
 + ad=1.16 as=2.32 pd=8.58 ps=17.16
 

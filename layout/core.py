@@ -441,7 +441,7 @@ def main(path):
     # AGC shunts: native devices on the substrate, in one thick-oxide area with a VSS ring
     # Their fingers stay at 4 um, because the native model is binned by finger width.
     print("AGC shunts")
-    SHUNT_W, SHUNT_L, SHUNT_NF = 20, 0.5, 5
+    SHUNT_W, SHUNT_L, SHUNT_NF = 24, 0.5, 6
     LOAD_SHUNT_W, LOAD_SHUNT_L, LOAD_SHUNT_NF = 8, 0.5, 2
     shunt_x0 = res_ring[2] + 1.5 + 0.41 + 1.0
     mf = mos(d, shunt_x0, 0, "nfet_03v3_nvt", SHUNT_W, SHUNT_L, SHUNT_NF)

@@ -313,15 +313,37 @@ at ff_cold.
 The model puts the overload at ss_hot at 1.78 mA pp (10 dB extinction ratio), below the
 specification's 2 mA pp, and the dynamic range at 32.5 dB, below the stretch row's 33 dB. A DC
 photocurrent of 2 mA with the AGC closed leaves VCTL 0.19 V under its ceiling, against the 0.2 V
-of row `agc_headroom`, while the `agc` bench's 100 MHz sine leaves 0.40 V. It is not fixed: a
-stronger feedback shunt or a higher ceiling would be needed, and a transistor run of a long-run
-pattern at 2 mA pp should first show which of the two cases the AGC follows.
+of row `agc_headroom`, while the `agc` bench's 100 MHz sine leaves 0.40 V. A transistor run of a
+long-run pattern at 2 mA pp would show which of the two cases the AGC follows. It has not been run.
 
 Attempt 1, a higher ceiling: the integrator's output mirror (`xml1`, `xml2`, `xmo1`, `xmo2` in
 `cells/agc_int.sp`) was doubled in width to 64/4 um. At ss_hot (`signoff sim signoff/preamp.toml
 model --corner ss_hot` and `agc`) the ceiling at 2 mA already sits at 1.674 V, 36 mV under the
 1.71 V supply, and it did not move. VCTL at 2 mA became 1.494 V, the overload 1.75 mA pp and the
-dynamic range 32.3 dB, slightly worse, and row `agc_headroom` read 404 mV, about its 0.40 V before. The change
-was not kept. The ceiling has no room left to give, so the remedy is a stronger feedback shunt
-(wider native devices in the drawn core), which needs VCTL lower for the same 2 mA; it moves the
-input capacitance and the core's layout and is left for a later issue.
+dynamic range 32.3 dB, slightly worse, and row `agc_headroom` read 404 mV, about its 0.40 V
+before. The change was not kept, because the ceiling has no room left to give.
+
+Attempt 2, a stronger feedback shunt: more 4 um fingers were given to the feedback shunt, so that
+it reaches the same resistance at a lower VCTL, and the load shunt followed. Each pair was drawn
+in `layout/core.py`, written in `cells/agc_shunt.sp` and run with `signoff sim
+signoff/preamp.toml model`, `loop` and `agc` on the extracted core:
+
+| Fingers, feedback and load shunt | Headroom at 2 mA, ss_hot | Overload, ss_hot | Least phase margin, ss_hot | THD, ss_cold | THD, tt |
+|---|---|---|---|---|---|
+| 5 and 2 (kept) | 0.19 V | 1.78 mA pp | 49.2 deg | 2.71% | 1.99% |
+| 6 and 2 | 0.32 V | 2.25 mA pp | 47.6 deg | not run | not run |
+| 6 and 3 | 0.36 V | 2.54 mA pp | 53.9 deg | 1.64% | 2.26% |
+| 7 and 3 | 0.48 V | 3.15 mA pp | 52.4 deg | 4.06% | 3.44% |
+
+Six and three fingers held every row of `signoff/preamp.toml` at the four corners, and the CI run
+on it gave 34.1 dB of dynamic range at ss_hot. The crossings run (`signoff run
+signoff/crossings.toml`) then failed row agc_thd at ff, 85 C, 1.71 V with passives low: 5.78%
+against 5%, where the five-finger shunt gives 4.33%. The stronger shunt reaches the resistance
+that the AGC needs at a lower VCTL, so the swing across it is a larger share of its overdrive. The
+shunts went back to five and two fingers.
+
+The shunt's resistance goes as 1/(W (VCTL - V_S - V_T)) and its distortion as the swing over
+(VCTL - V_S - V_T), so at a fixed regulated swing the headroom at ss, 85 C and the THD at ff,
+85 C pull the width in opposite directions, and five fingers sit between them. What is left is to
+lower the regulated swing, which moves the AGC's threshold and onset with it, or to give the
+integrator a higher supply. Neither has been tried.
