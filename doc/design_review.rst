@@ -123,7 +123,7 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - A split with each shunt replaced by a resistor showed that the feedback shunt was not the
        main source of H2, and that wide low-threshold shunts sharing one small overdrive let the
        load shunt take the stage's gain down until the input device distorted. Both shunts are
-       now ``nfet_03v3_nvt`` (20 um and 8 um, L = 0.5 um).
+       now ``nfet_03v3_nvt`` (24 um and 8 um, L = 0.5 um).
      - ``agc`` (row agc_thd) at every corner; ``loop`` (row pm); ``ac`` (rows bw, zt).
    * - D3
      - high

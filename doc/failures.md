@@ -310,11 +310,12 @@ The gain stage is now fitted with two real poles over the same band, and the fee
 at ff_cold.
 
 ## Overload short of 2 mA pp at ss, 85 C
-The model puts the overload at ss_hot at 1.78 mA pp (10 dB extinction ratio), below the
-specification's 2 mA pp, and the dynamic range at 32.5 dB, below the stretch row's 33 dB. A DC
-photocurrent of 2 mA with the AGC closed leaves VCTL 0.19 V under its ceiling, against the 0.2 V
-of row `agc_headroom`, while the `agc` bench's 100 MHz sine leaves 0.40 V. A transistor run of a
-long-run pattern at 2 mA pp would show which of the two cases the AGC follows. It has not been run.
+With five and two shunt fingers the model put the overload at ss_hot at 1.78 mA pp (10 dB
+extinction ratio), below the specification's 2 mA pp, and the dynamic range at 32.5 dB, below the
+stretch row's 33 dB. A DC photocurrent of 2 mA with the AGC closed left VCTL 0.19 V under its
+ceiling, against the 0.2 V of row `agc_headroom`, while the `agc` bench's 100 MHz sine left
+0.40 V. A transistor run of a long-run pattern at 2 mA pp would show which of the two cases the
+AGC follows. It has not been run.
 
 Attempt 1, a higher ceiling: the integrator's output mirror (`xml1`, `xml2`, `xmo1`, `xmo2` in
 `cells/agc_int.sp`) was doubled in width to 64/4 um. At ss_hot (`signoff sim signoff/preamp.toml
@@ -330,7 +331,7 @@ signoff/preamp.toml model`, `loop` and `agc` on the extracted core:
 
 | Fingers, feedback and load shunt | Headroom at 2 mA, ss_hot | Overload, ss_hot | Least phase margin, ss_hot | THD, ss_cold | THD, tt |
 |---|---|---|---|---|---|
-| 5 and 2 (kept) | 0.19 V | 1.78 mA pp | 49.2 deg | 2.71% | 1.99% |
+| 5 and 2 (before) | 0.19 V | 1.78 mA pp | 49.2 deg | 2.71% | 1.99% |
 | 6 and 2 | 0.32 V | 2.25 mA pp | 47.6 deg | not run | not run |
 | 6 and 3 | 0.36 V | 2.54 mA pp | 53.9 deg | 1.64% | 2.26% |
 | 7 and 3 | 0.48 V | 3.15 mA pp | 52.4 deg | 4.06% | 3.44% |
@@ -338,12 +339,24 @@ signoff/preamp.toml model`, `loop` and `agc` on the extracted core:
 Six and three fingers held every row of `signoff/preamp.toml` at the four corners, and the CI run
 on it gave 34.1 dB of dynamic range at ss_hot. The crossings run (`signoff run
 signoff/crossings.toml`) then failed row agc_thd at ff, 85 C, 1.71 V with passives low: 5.78%
-against 5%, where the five-finger shunt gives 4.33%. The stronger shunt reaches the resistance
-that the AGC needs at a lower VCTL, so the swing across it is a larger share of its overdrive. The
-shunts went back to five and two fingers.
+against 5%, where five and two fingers give 4.33%. At that crossing six and two fingers give
+3.96%, so the added distortion came from the third finger of the load shunt, whose source swings
+with TIA_OUT, and not from the wider feedback shunt.
 
-The shunt's resistance goes as 1/(W (VCTL - V_S - V_T)) and its distortion as the swing over
-(VCTL - V_S - V_T), so at a fixed regulated swing the headroom at ss, 85 C and the THD at ff,
-85 C pull the width in opposite directions, and five fingers sit between them. What is left is to
-lower the regulated swing, which moves the AGC's threshold and onset with it, or to give the
-integrator a higher supply. Neither has been tried.
+The shunts are now six and two fingers (24 and 8 um). The load shunt is a third of the feedback
+shunt, which costs phase margin at ss_hot (47.6 degrees against 49.2) but keeps the THD down.
+`.ci/run` on a clean clone ended SIGNOFF PASS in all three configurations. Against the CI run on
+five and two fingers (commit f61a92e, with the single-pole model), over the four corners:
+
+| Row | Five and two fingers | Six and two fingers |
+|---|---|---|
+| bw (MHz) | 575.8 to 663.3 | 590.8 to 667.5 |
+| noise (nA rms) | 59.3 to 75.4 | 59.3 to 76.5 |
+| pm (deg) | 49.2 to 57.5 | 47.6 to 56.8 |
+| agc_settle (us) | 0.22 to 0.64 | 0.28 to 0.52 |
+| agc_overshoot (%) | 0.03 to 1.38 | 0.04 to 2.60 |
+| agc_thd (%) | 1.99 to 3.38 | 0.83 to 1.84 |
+| agc_headroom (mV) | 395 to 900 | 537 to 985 |
+| li_eye_overload (mV) | 297.8 to 394.2 | 289.9 to 385.6 |
+| dr_stretch (dB) | 32.4 to 35.9 | 33.5 to 36.0 |
+| agc_thd at the crossings (%) | up to 4.33 | up to 3.96 |

@@ -69,7 +69,7 @@ sets the corner of the filter.
 
 ## Native shunts
 
-The feedback shunt (five fingers) and the load shunt (two fingers) are `nfet_03v3_nvt`, with
+The feedback shunt (six fingers) and the load shunt (two fingers) are `nfet_03v3_nvt`, with
 4 x 0.5 um fingers on the substrate, their body on VSS through the group's p-tap ring. Magic
 extracts a gate as `nfet_03v3_nvt` only where three layers cover it, which the script draws:
 
@@ -133,29 +133,29 @@ layout script together, and its build remakes the GDS. On a copy with that patch
 layout` and the core's sign-off found DRC clean and LVS matched, with core_bw at 197 MHz at ss_hot
 against 300.
 
-The last run of the two commands above ended SIGNOFF PASS:
+The last run of the two commands above, in CI, ended SIGNOFF PASS:
 
 | Check | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | DRC, both decks | no violation | | |
 | LVS | 50 devices and 11 ports match | | |
 | core_zt (at least 70 dBOhm) | 73.55 dBOhm | 74.84 dBOhm | 72.02 dBOhm |
-| core_bw (at least 300 MHz) | 723 MHz | 645 MHz | 734 MHz |
+| core_bw (at least 300 MHz) | 713 MHz | 647 MHz | 728 MHz |
 | layout fault | caught by LVS | | |
 
 In `signoff/preamp.toml` the core has its `layout` key, so every bench of the channel simulates
 the extracted core. The channel's `ac` bench was run as `signoff sim signoff/preamp.toml ac
---corner C -j 2` at each corner, and again with `--schematic` for the schematic's figures:
+--corner C` at each corner, and again with `--schematic` for the schematic's figures:
 
 | Corner | zt, schematic | zt, extracted | bw, schematic | bw, extracted |
 |---|---|---|---|---|
-| tt | 72.81 dBOhm | 72.80 dBOhm | 735 MHz | 654 MHz |
-| ss_hot | 74.07 dBOhm | 74.07 dBOhm | 664 MHz | 577 MHz |
-| ss_cold | 73.76 dBOhm | 73.75 dBOhm | 759 MHz | 657 MHz |
-| ff_cold | 71.32 dBOhm | 71.32 dBOhm | 728 MHz | 661 MHz |
+| tt | 72.81 dBOhm | 72.80 dBOhm | 730 MHz | 650 MHz |
+| ss_hot | 74.07 dBOhm | 74.07 dBOhm | 657 MHz | 591 MHz |
+| ss_cold | 73.76 dBOhm | 73.75 dBOhm | 752 MHz | 652 MHz |
+| ff_cold | 71.32 dBOhm | 71.32 dBOhm | 744 MHz | 667 MHz |
 
-At tt the loop's least phase margin (`signoff sim signoff/preamp.toml loop --corner tt -j 2`)
-is 53.5 degrees extracted against 56.9 on the schematic.
+At tt the loop's least phase margin (`signoff sim signoff/preamp.toml loop --corner tt`) is 51.9
+degrees extracted against 55.1 on the schematic.
 
 The whole channel's rows on the extracted core, at the four corners and at the crossings, are in
 the README's results table, from `signoff run signoff/preamp.toml` and `signoff run

@@ -101,43 +101,50 @@ row `dr_stretch` is a stretch row.
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | A0 | 19.4 | 20.3 | 22.7 | 17.7 |
-| Output pole, second pole (MHz) | 989, 2010 | 778, 1734 | 763, 2328 | 1264, 3087 |
+| Output pole, second pole (MHz) | 963, 2060 | 748, 1792 | 748, 2365 | 1233, 3156 |
 | R_F (kOhm) | 5.00 | 5.79 | 5.50 | 4.21 |
-| C_f (fF) | 13.0 | 14.8 | 12.8 | 14.9 |
-| C_in (pF) | 1.160 | 1.164 | 1.158 | 1.156 |
+| C_f (fF) | 13.1 | 12.6 | 13.0 | 14.6 |
+| C_in (pF) | 1.161 | 1.163 | 1.159 | 1.157 |
 | Buffer gain, pole (MHz) | 0.918, 1225 | 0.914, 1045 | 0.923, 1125 | 0.922, 1489 |
-| Mid-band Z_t (dBOhm) | 72.80 | 74.06 | 73.74 | 71.31 |
-| Bandwidth, model (MHz) | 663.2 | 578.9 | 666.0 | 680.3 |
-| Bandwidth, transistors (MHz) | 652.8 | 575.7 | 655.3 | 664.3 |
-| Bandwidth error (`bw_err_pct`) | +1.6% | +0.6% | +1.6% | +2.4% |
+| Mid-band Z_t (dBOhm) | 72.80 | 74.06 | 73.75 | 71.31 |
+| Bandwidth, model (MHz) | 660.8 | 594.9 | 662.5 | 683.9 |
+| Bandwidth, transistors (MHz) | 650.5 | 591.3 | 651.9 | 668.7 |
+| Bandwidth error (`bw_err_pct`) | +1.6% | +0.6% | +1.6% | +2.3% |
 | OUTREF pole (MHz) | 0.747 | 0.587 | 0.624 | 0.982 |
-| Input noise in the receive band (nA rms) | 74.2 | 76.9 | 61.6 | 68.0 |
-| Sensitivity (uA pp) | 0.97 | 0.99 | 0.79 | 0.92 |
-| Sensitivity (dBm) | -31.6 | -31.5 | -32.5 | -31.8 |
-| Overload (mA pp) | 2.92 | 1.78 | 2.66 | 3.60 |
-| Overload (dBm) | +3.2 | +1.1 | +2.8 | +4.2 |
-| Dynamic range (`dr_db`) | 34.8 dB | 32.5 dB | 35.3 dB | 35.9 dB |
+| Input noise in the receive band (nA rms) | 74.3 | 78.2 | 61.5 | 68.1 |
+| Sensitivity (uA pp) | 0.97 | 1.00 | 0.79 | 0.92 |
+| Sensitivity (dBm) | -31.6 | -31.4 | -32.5 | -31.8 |
+| Overload (mA pp) | 3.15 | 2.26 | 3.15 | 3.60 |
+| Overload (dBm) | +3.6 | +2.1 | +3.6 | +4.2 |
+| Dynamic range (`dr_db`) | 35.1 dB | 33.5 dB | 36.0 dB | 35.9 dB |
 
-The model reads 0.6% to 2.4% fast at AGC idle. Most of what is left comes from the input node,
+The model reads 0.6% to 2.3% fast at AGC idle. Most of what is left comes from the input node,
 whose conductance rises with the square of frequency (from 236 uS at 10 MHz to 494 uS at 1 GHz
-at ff_cold) while the model holds it at its mid-band value. With the measured input admittance
-in place of its fit, the model reads -1.1% to +0.1%. At ff_cold the gain stage also sags by
-0.3 dB between 10 and 100 MHz, which its two poles do not follow.
+at ff_cold, read with the five-finger feedback shunt that preceded the present one) while the
+model holds it at its mid-band value. With the measured input admittance in place of its fit, the
+model then read -1.1% to +0.1%. At ff_cold the gain stage also sags by 0.3 dB between 10 and
+100 MHz, which its two poles do not follow.
 
 Above the AGC onset the fits describe the blocks less well, and the model's bandwidth at the AGC
-states (`model_agc.csv`) differs from the transistors' by -16% to +22% at tt and by up to +68%
-at ff_cold. There the gain stage peaks between 3 and 10 MHz and settles lower from 30 MHz up, by
-7% to 8% at tt and by 13% to 17% at ff_cold, so the gain read at 10 MHz overstates the gain in
-the loop. The equations themselves still hold: with every block's measured response in place of
-its fit they read within 6% at every regulated state at tt and ff_cold.
+states (`model_agc.csv`) differs from the transistors' by -17% to +27% at tt and by up to +58% at
+ff_cold, leaving out the state at the null described below. There the gain stage peaks between 3
+and 10 MHz and settles lower from 30 MHz up, so the gain read at 10 MHz overstates the gain in the
+loop. With the five-finger shunt, the equations with every block's measured response in place of
+its fit read within 6% at every regulated state at tt and ff_cold. That check has not been
+repeated on the present shunts.
 
-At ss_hot the overload falls short of the specification's 2 mA pp, and the dynamic range of the
-stretch row's 33 dB. A DC photocurrent of 2 mA, which stands for a long run of ones, leaves VCTL
-only 0.19 V under its ceiling there. The `agc` bench's 100 MHz sine of 2 mA pp leaves 0.40 V,
-because it settles VCTL where a DC photocurrent of about 1.45 mA does. Which of the two a PRBS
-with long runs follows has not been simulated on transistors. With an infinite extinction ratio
-the overload at ss_hot would be 1.97 mA pp. `doc/failures.md` and `signoff/pending` carry this as
-open.
+At ss_hot the overload is set by the AGC's headroom. A DC photocurrent of 2 mA, which stands for a
+long run of ones, leaves VCTL 0.32 V under its ceiling there, and the headroom falls to the 0.2 V
+bound at 2.5 mA, the ones' photocurrent of 2.26 mA pp at a 10 dB extinction ratio. The `agc`
+bench's 100 MHz sine of 2 mA pp leaves 0.54 V, because it settles VCTL lower than a DC
+photocurrent of 2 mA does. Which of the two a PRBS with long runs follows has not been simulated
+on transistors, but the overload exceeds 2 mA pp in either case.
+
+At tt and ss_cold the overload is set by a null of the transimpedance. Near 4 mA of DC
+photocurrent the gain from IN to TIA_OUT passes through zero, because the current that the
+feedback shunt passes forward to TIA_OUT cancels that of the input device, and the eye fails
+there. The overload is then read at the state below the null without interpolation, so the 16
+states put it at 3.15 mA pp.
 
 Row `model_sensitivity` holds the model's sensitivity at every corner to -29 dBm, the figure that
 Chen 2006 measured on its 622 Mbit/s preamplifier (section 5.5). Its fault,
@@ -166,6 +173,6 @@ run):
 `model_agc.csv` in `runs/model_sweep.md`. `signoff sim` judges every row at the corner it runs,
 so the record also judges row `model_bw` at the three corners where the sign-off does not.
 
-The finer steps move the overload little: 2.92 mA pp at tt, 1.77 at ss_hot and 2.67 at ss_cold.
-At ff_cold they find the transimpedance collapsing near 4.1 mA of DC photocurrent, where the eye
-fails, so the overload there is 3.10 mA pp (dynamic range 35.3 dB) against the CI bench's 3.60.
+The finer steps give 3.10 mA pp at tt and ss_cold, each the last state below the null, 2.27 mA pp
+at ss_hot (dynamic range 33.6 dB), where the headroom sets it, and 3.73 mA pp at ff_cold. Every
+corner meets row model_bw in the record, within 2.3%.
