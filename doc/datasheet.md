@@ -175,7 +175,7 @@ read once OUT has settled. TEST_EN or RST_N low clears every flop at once, with 
 The count advances only on TCK edges, so you can stop TCK at any point and the sequencer waits
 there. On transistors at tt (the `testseq` bench), TOUT is within 0.07% of its final level when
 TRDY rises at 10 MHz, and VCTL moves by 0.4 mV during the read. Once TEST_EN falls, VCTL comes back
-to its idle level in the dark (within 0.01 mV), and 200 uA of DC light then raises it by 539 mV:
+to its idle level in the dark (within 0.01 mV), and 200 uA of DC light then raises it by 525 mV:
 the AGC is free and regulates again.
 
 ## Wafer-sort procedure

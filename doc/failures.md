@@ -360,3 +360,12 @@ five and two fingers (commit f61a92e, with the single-pole model), over the four
 | li_eye_overload (mV) | 297.8 to 394.2 | 289.9 to 385.6 |
 | dr_stretch (dB) | 32.4 to 35.9 | 33.5 to 36.0 |
 | agc_thd at the crossings (%) | up to 4.33 | up to 3.96 |
+
+## Test sequence read in the dark
+The first `testseq` bench judged the freed AGC only by VCTL coming back to its idle level with no
+light (0.018 mV). The sign-off took the tiny figures for a unit slip, and CI failed on rows
+testseq_agc_free and testseq_idle. Both are in mV and are that small, so the bench names them in
+`as_printed`. In the dark the hold moves VCTL by only about 25 mV, so the return says little
+about the AGC's regulation, and the bench now also turns on 200 uA of DC light 0.42 us after
+TEST_EN falls. Row testseq_agc_free holds the rise of VCTL
+(525 mV at tt, at least 100 mV), and row testseq_agc_settled its drift once settled.
