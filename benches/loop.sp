@@ -27,18 +27,43 @@ xdut in gate out outref tout itest inj_en agc_hold vdd 0 channel
 * AGC states from DC photocurrent, with the AGC loop closed
 iph k photo dc 0
 
+* Saturation sense: one finger of the input device, outside the channel, set to the gate and
+* drain voltages of each state. Its Vdsat is the input device's, which the extracted core's
+* renumbered fingers do not give by name.
+vsense_gate sense_gate 0 0
+vsense_drain sense_drain 0 0
+xsense sense_drain sense_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1
++ ad=0.825 as=0.825 pd=5.33 ps=5.33
+
+* 27 states from idle to 3 mA, dense where the shunts turn on (30 to 100 uA over the corners)
+* and where the least margin sat before (100 to 300 uA). About 25 s of CPU a corner.
 .control
 set wr_singlescale
 set wr_vecnames
-compose currents values 0 20u 100u 300u 1m 2m
+compose currents values 0 10u 20u 30u 35u 40u 45u 50u 55u 60u 70u 80u 90u 100u 120u 150u 180u 220u 270u 330u 400u 500u 700u 1m 1.5m 2m 3m
 let state = 0
-while state < 6
+while state < 27
   set idx = "$&state"
   let idc = currents[state]
   alter iph dc = $&idc
   op
   let vctl_state = v(xdut.vctl)
+  let gate_state = v(gate)
+  let drain_state = v(xdut.xcore.xgain_drain)
   print vctl_state
+  set drain_volts = "$&drain_state"
+  alter vsense_gate dc = $&gate_state
+  alter vsense_drain dc = $&drain_state
+  op
+  let headroom_mv = ($drain_volts - @m.xsense.msky130_fd_pr__nfet_01v8_lvt[vdsat]) * 1000
+  * the specification's overload has a mean of 1 mA: states past it are printed apart
+  if idc < 1.001m
+    let vds_margin_mv = headroom_mv
+    print vds_margin_mv
+  else
+    let vds_margin_past_mv = headroom_mv
+    print vds_margin_past_mv
+  end
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 40 1meg 20g

@@ -47,7 +47,9 @@ xvb vcas_mid ngate VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.
 xpv vcas_gate vcas_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.6 as=18.6 pd=129 ps=129 $ wide, so xp5 keeps saturation with VCAS near 1.4 V
 xp5 VCAS vcas_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=4 ad=27.8 as=27.8 pd=193 ps=193 $ 1.5 x, 30 uA
 xvd VCAS VCAS vcas_res VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ replica of the TIA cascode at its current density
-xrv vcas_res VSS VSS sky130_fd_pr__res_high_po w=1.41 l=34 $ 8 kOhm, 0.24 V at 30 uA across the input device
+* The input device carries the idle current, the mean photocurrent and the load shunt's current.
+* 0.3 V over the replica keeps it 50 mV out of triode up to 1 mA of mean light at every corner.
+xrv vcas_res VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.5 $ 10 kOhm, 0.3 V at 30 uA
 xcv VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 .ends bias

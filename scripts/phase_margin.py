@@ -56,10 +56,16 @@ def response(frequency, magnitude, reference, min_bandwidth):
 
 def main():
     parser = argparse.ArgumentParser(description="Least loop phase margin over several AGC states.")
-    parser.add_argument("--state", nargs=3, action="append", required=True,
+    parser.add_argument("--state", nargs=3, action="append", default=[],
                         metavar=("VOLTAGE_RUN", "CURRENT_RUN", "RESPONSE"),
                         help="wrdata files of one state: the .ac with the voltage probe on, the .ac with "
                              "the current probe on, and the closed-loop .ac of the output")
+    parser.add_argument("--series", nargs=3, metavar=("VOLTAGE_PATTERN", "CURRENT_PATTERN", "COUNT"),
+                        help="states 0 to COUNT-1 after any --state, with {} in each pattern for the "
+                             "state's number; the current run also holds the output")
+    parser.add_argument("--ratio", action="store_true",
+                        help="also print loop_gain_ratio, the largest low-frequency loop gain over "
+                             "the first state's (the idle state)")
     parser.add_argument("--node", default="v(x)", help="voltage at the probe node (default v(x))")
     parser.add_argument("--probe", default="i(vprobe)",
                         help="current through the voltage probe (default i(vprobe))")
@@ -73,10 +79,23 @@ def main():
         min_bandwidth = number(args.min_bandwidth)
     except ValueError as error:
         parser.error(str(error))
+    states = list(args.state)
+    if args.series:
+        voltage_pattern, current_pattern, count = args.series
+        if "{}" not in voltage_pattern or "{}" not in current_pattern:
+            parser.error("--series patterns need {} for the state's number")
+        if not count.isdigit() or int(count) < 1:
+            parser.error("--series needs a positive count")
+        states += [(voltage_pattern.format(k), current_pattern.format(k), current_pattern.format(k))
+                   for k in range(int(count))]
+    if not states:
+        parser.error("give at least one --state or a --series")
+    if args.ratio and len(states) < 2:
+        parser.error("--ratio needs the idle state and at least one more")
 
     def measure():
-        margins = []
-        for count, (voltage_run, current_run, closed_run) in enumerate(args.state):
+        margins, low = [], []
+        for count, (voltage_run, current_run, closed_run) in enumerate(states):
             first = read_table(voltage_run, scale="frequency")
             second = read_table(current_run, scale="frequency")
             if first.scale.shape != second.scale.shape or not np.allclose(first.scale, second.scale,
@@ -90,13 +109,18 @@ def main():
                 raise MeasureError(f"state {count}: {args.node} and {args.probe} must be complex "
                                    "(real and imaginary columns)")
             gain = tian(*columns)
+            if low and not np.isclose(first.scale[0], low[0][0], rtol=1e-9):
+                raise MeasureError(f"state {count} starts at {first.scale[0]:g} Hz, state 0 at "
+                                   f"{low[0][0]:g} Hz")
+            low.append((first.scale[0], abs(gain[0])))
             found = crossings(first.scale, gain)
             if not found:
                 raise MeasureError(f"state {count}: loop gain never crosses unity "
                                    f"(|T| from {abs(gain).min():.3g} to {abs(gain).max():.3g})")
             worst = min(margin for _, margin in found)
             text = ", ".join(f"{margin:.2f} deg at {freq / 1e6:.4g} MHz" for freq, margin in found)
-            progress("phase_margin", f"state {count}: low-frequency loop gain {abs(gain[0]):.4g}, {text}")
+            progress("phase_margin", f"state {count}: low-frequency loop gain {abs(gain[0]):.4g} "
+                                     f"({abs(gain[0]) / low[0][1]:.3g} x idle), {text}")
 
             # closed-loop guard
             closed = read_table(closed_run, scale="frequency")
@@ -111,7 +135,16 @@ def main():
                 raise MeasureError(f"state {count}: bandwidth {bandwidth / 1e6:.4g} MHz is below "
                                    f"{min_bandwidth / 1e6:g} MHz")
             margins.append(worst)
-        return [("pm_deg", min(margins))]
+        worst_state = int(np.argmin(margins))
+        progress("phase_margin", f"least margin {margins[worst_state]:.2f} deg in state {worst_state}")
+        figures = [("pm_deg", min(margins))]
+        if args.ratio:
+            ratios = [gain / low[0][1] for _, gain in low]
+            highest = int(np.argmax(ratios))
+            progress("phase_margin", f"highest low-frequency loop gain {ratios[highest]:.3g} x idle "
+                                     f"in state {highest}, at {low[0][0]:g} Hz")
+            figures.append(("loop_gain_ratio", max(ratios)))
+        return figures
 
     run("phase_margin", measure)
 

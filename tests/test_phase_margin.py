@@ -208,3 +208,65 @@ def test_garbled_files_fail(tmp_path):
     Path(files[0]).write_text(text[: len(text) - 30] + "\n")
     code, figures, _ = measure("--state", *files)
     assert code != 0 and not figures
+
+
+def write_series_state(folder, count, gain):
+    """Probe runs of one state as the loop bench writes them: the output rides in the current run."""
+    v1, i1, v2, i2 = probe_runs(1.0, -2.0 * gain - 0.2, 0.2, 1.0)
+    response = 1.0 / (1.0 + 1j * FREQUENCY / 1e9)
+    write_ac(folder / f"tian_v{count}.txt", FREQUENCY, {"v(x)": v1, "i(vprobe)": i1})
+    write_ac(folder / f"tian_i{count}.txt", FREQUENCY, {"v(x)": v2, "i(vprobe)": i2, "v(out)": response})
+
+
+@pytest.mark.parametrize("gains", [(100, 250, 50), (100, 50, 250)])
+def test_loop_gain_ratio(tmp_path, gains):
+    print(f"idle loop gain {gains[0]}, then {gains[1]} and {gains[2]}")
+    for count, gain in enumerate(gains):
+        write_series_state(tmp_path, count, two_pole(gain, 2e6, 500e6))
+    code, figures, message = measure("--series", str(tmp_path / "tian_v{}.txt"),
+                                     str(tmp_path / "tian_i{}.txt"), "3", "--ratio")
+    assert code == 0, message
+    assert figures["loop_gain_ratio"] == pytest.approx(2.5, rel=1e-3)
+    expected = min(two_pole_margin(gain, 2e6, 500e6) for gain in gains)
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.1)
+
+
+def test_ratio_below_idle(tmp_path):
+    print("loop gain falling from its idle value in every state")
+    for count, gain in enumerate((200, 150, 20)):
+        write_series_state(tmp_path, count, two_pole(gain, 2e6, 500e6))
+    code, figures, _ = measure("--series", str(tmp_path / "tian_v{}.txt"),
+                               str(tmp_path / "tian_i{}.txt"), "3", "--ratio")
+    assert code == 0
+    assert figures["loop_gain_ratio"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_series_matches_states(tmp_path):
+    print("two states given as a series and as --state triples")
+    for count, gain in enumerate((300, 80)):
+        write_series_state(tmp_path, count, two_pole(gain, 2e6, 300e6))
+    _, series, _ = measure("--series", str(tmp_path / "tian_v{}.txt"), str(tmp_path / "tian_i{}.txt"), "2")
+    triples = []
+    for count in range(2):
+        triples += ["--state", str(tmp_path / f"tian_v{count}.txt"), str(tmp_path / f"tian_i{count}.txt"),
+                    str(tmp_path / f"tian_i{count}.txt")]
+    _, states, _ = measure(*triples)
+    assert series["pm_deg"] == pytest.approx(states["pm_deg"], abs=1e-9)
+
+
+def test_series_missing_state_fails(tmp_path):
+    print("series of three states with the last one missing")
+    for count in range(2):
+        write_series_state(tmp_path, count, two_pole(100, 2e6, 500e6))
+    code, figures, message = measure("--series", str(tmp_path / "tian_v{}.txt"),
+                                     str(tmp_path / "tian_i{}.txt"), "3", "--ratio")
+    assert code != 0 and not figures and "no such file" in message
+
+
+@pytest.mark.parametrize("arguments", [["--series", "tian_v.txt", "tian_i{}.txt", "2"],
+                                       ["--series", "tian_v{}.txt", "tian_i{}.txt", "two"],
+                                       ["--ratio", "--series", "tian_v{}.txt", "tian_i{}.txt", "1"], []])
+def test_bad_arguments_fail(tmp_path, arguments):
+    print(f"arguments {arguments}")
+    code, figures, _ = measure(*arguments)
+    assert code != 0 and not figures
