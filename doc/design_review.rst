@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed once before design work, by reviewers who had only the requirements and
-the plan, and a second set of cases was found later by reading the plan. The table keeps each
+the plan, and a second set of cases was found later by reading the plan. The first cut (D1 to D8),
+the whole channel with every row met (E1 to E6) and the plan beyond the specification (P1 to P5)
+were reviewed in the same way. The table keeps each
 failing case, its severity, the fix in the design and the bench, row or test that covers it.
 
 .. list-table::
@@ -43,7 +45,7 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - The input device's gate is a port of ``tia_core`` (GATE); the cell ``channel`` brings it
        out, and ``preamp_ana`` joins it to IN. The probe goes between IN and GATE. AGC states
        come from DC photocurrent with the AGC loop closed.
-     - ``loop`` (row pm), six states from 0 to 2 mA.
+     - ``loop`` (row pm), 27 states from idle to 3 mA.
    * - R5
      - high
      - Short mirror units give 6 to 9% of ratio error at 3 sigma, and a standard-threshold cascode
@@ -180,3 +182,40 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        Vdsat and a stiffer gate. The read comes from operating points with the AGC held.
      - ``testmode`` (row test_read, 30 samples at every corner and crossing); ``make
        test-read-300``.
+   * - E1
+     - high
+     - The loop bench took six DC-light states and missed the least margin between them (46.9
+       degrees at 150 uA, ss_hot, against 47.6 reported). The low-frequency loop gain rose from
+       25 at idle to 70 at 200 uA.
+     - The loop bench takes 27 states from idle to 3 mA, dense where the shunts turn on, and
+       ``scripts/phase_margin.py`` names the worst state and the loop gain's largest ratio to
+       idle. The rise was traced to the feedback shunt running saturated (its Vds, the regulated
+       swing, exceeds its overdrive), which feeds TIA_OUT into IN as a transconductance. Three
+       gate drives that make it a triode resistor were tried and each broke the 2 mA THD row or
+       the AGC's range (``doc/failures.md``), so the ratio is unmet and listed as pending.
+     - ``loop`` (rows pm and loop_gain_ratio) at every corner and crossing;
+       ``tests/test_phase_margin.py``; ``signoff/pending``.
+   * - E2
+     - high
+     - The wire loads outside the drawn core had been removed with the core's estimates; 30 fF on
+       TIA_OUT and 3 fF on VCTL take 1.8 degrees off the least margin.
+     - Every net that crosses a block boundary carries its planned route at 0.1 fF/um of met2
+       in ``cells/channel.sp`` (``doc/layout.md`` lists them, 25 fF on TIA_OUT and 14 fF on IN).
+     - Every bench of the channel; row pm holds 45.7 degrees at ss_hot with them in.
+   * - E3
+     - medium
+     - In the middle of the AGC range the native shunts sit near threshold and clip the low
+       excursions: 19.5% THD at 100 uA pp (ff_cold), 36.6% at 300 uA pp (ss_hot).
+     - Not mended. The same saturation as E1 causes it, and the three attempts of E1 each
+       raised the 2 mA THD over 5%. The limiting amplifier's eye at 100 uA, 300 uA and 1 mA pp
+       stays open, which rows hold.
+     - ``make thd-range`` (``runs/thd_range.md``); rows li_eye_100u, li_eye_300u, li_eye_1m and
+       their widths.
+   * - E4
+     - medium
+     - At ss_cold and 2 mA of DC light the input device left saturation (Vds 0.115 V against
+       0.141 V), carrying the idle current, the light and about 1 mA from the load shunt.
+     - The input device is budgeted at that sum. VCAS rises by 60 mV (0.3 V over the bias
+       replica's resistor), which leaves at least 53 mV of Vds - Vdsat up to 1 mA of mean light
+       at every corner and crossing. States past 1 mA are printed, not held.
+     - ``loop`` (row input_headroom, figure vds_margin_past_mv recorded).

@@ -37,8 +37,9 @@ rows hold at the four corners of the specification: tt (1.8 V, 27 C), ss_hot (1.
 ss_cold (1.71 V, -40 C) and ff_cold (1.89 V, -40 C), with the passives moving with the process. In
 every bench the drawn core (`tia_core`: gain stage, feedback resistor, AGC shunts, injector) is
 Magic's C-only extraction of `layout/core.py`'s GDS, and the other blocks, the sequencer's kit
-cells among them, are simulated from their schematics with junction areas and estimated wire
-loads. The sign-off calls such a run "on the schematic", because not every block is drawn. Rows
+cells among them, are simulated from their schematics with junction areas. Every net that
+crosses a block boundary carries an estimated wire load (its planned route at 0.1 fF/um of met2,
+`doc/layout.md`), because the extraction holds only the wiring inside the core. The sign-off calls such a run "on the schematic", because not every block is drawn. Rows
 with mismatch have 30 fixed-seed samples at every corner. The model's rows come from the Python
 model fitted at each corner to block runs of the same netlists (`doc/model.md`), and the logic
 rows from Icarus and the stock OpenROAD flow (`doc/logic.md`). The rows after the line are the

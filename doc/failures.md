@@ -369,3 +369,66 @@ testseq_agc_free and testseq_idle. Both are in mV and are that small, so the ben
 about the AGC's regulation, and the bench now also turns on 200 uA of DC light 0.42 us after
 TEST_EN falls. Row testseq_agc_free holds the rise of VCTL
 (525 mV at tt, at least 100 mV), and row testseq_agc_settled its drift once settled.
+
+## Least phase margin between the loop bench's states
+The loop bench took six DC-light states (0, 20u, 100u, 300u, 1m and 2m) and reported 47.6 degrees
+at ss_hot. Eleven states from 0 to 300 uA found 46.9 degrees at 150 uA, where the shunts are half
+on. The bench now takes 27 states from idle to 3 mA, spaced 5 uA apart where the shunts turn on
+and closer than a factor of 1.25 up to 1 mA, and `scripts/phase_margin.py` names the state of the
+least margin. With the wire estimates in, the extracted core's least margin at ss_hot is
+45.7 degrees at 150 to 180 uA (`signoff sim signoff/preamp.toml loop --corner ss_hot`).
+
+## Input device in triode at 1 mA of mean light
+At ss_cold with 2 mA of DC light the input device carried 4.85 mA (1.85 mA idle, the 2 mA of light
+and about 1 mA from the load shunt) with Vds 0.115 V against a Vdsat of 0.141 V. At 1 mA, the mean
+of the 2 mA pp overload, the loop bench's operating points gave Vds - Vdsat of 15 mV at ss_hot,
+23 mV at tt and 38 mV at ss_cold. The cascode had 0.12 to 0.26 V to spare there, because the
+regulated TIA_OUT level (0.7 of the idle level) is set by the detector's threshold, while the
+input device's Vds is VCAS less the cascode's Vgs, which grows with the current. The bias now
+puts 0.3 V instead of 0.24 V over the VCAS replica's resistor (10 kOhm instead of 8 kOhm). At
+1 mA the input device keeps 73 to 89 mV over the four corners and 53 to 88 mV over the crossings
+(extracted core, `loop` bench), and the cascode keeps at least 60 mV. Row input_headroom holds it
+at every state up to 1 mA. The states past 1 mA are printed as `vds_margin_past_mv`: the input
+device leaves saturation between 1.5 and 2 mA of DC light at most corners.
+
+## Loop gain rising in the middle of the AGC range
+Between the onset and about 1 mA of DC light the TIA's loop gain at 1 MHz rises to 2.8 times its
+idle value at ss_hot (up to 4.1 times at ff_cold), and the crossover moves from 415 MHz to
+1.28 GHz. The stage's own gain does fall as intended. At ss_hot with 200 uA of light, the gain
+from GATE to TIA_OUT at 10 MHz is 10.9 against 24.3 at idle, while the loop gain at 10 MHz is 48.9
+against 22.2. The rise comes from the feedback shunt. The AGC regulates TIA_OUT's negative peak
+0.24 V under its idle level, so that much stands across the shunt, while its overdrive in the
+middle of the range is under 0.1 V. The shunt then runs saturated, and its current follows
+VCTL - V(TIA_OUT) rather than V(IN) - V(TIA_OUT). It acts as a transconductance from TIA_OUT into
+the high impedance of IN, which multiplies the feedback factor by about 1 + gm R_F,eff (4.5 at
+200 uA). The same saturation makes the shunt a soft clipper on the low excursions, which is the
+mid-range THD (19 to 44% at 100 and 300 uA pp at ss_hot and ff_cold on the schematic).
+
+A triode shunt needs a gate that follows the midpoint of IN and TIA_OUT, so that its Vgs does not
+move with the swing. Three attempts were run on the schematic at ss_hot unless named, with the
+`loop` bench's states and the `agc` bench at 100 uA, 300 uA, 1 mA and 2 mA pp:
+
+1. Gate bootstrapped through 1 MOhm from VCTL, so that the shunt's own gate-channel capacitance
+   carries the gate with the midpoint above 2.6 MHz. The least margin rose from 48.2 to
+   62.3 degrees, the loop gain at 10 MHz stayed under its idle value (0.92 times) and the
+   mid-range THD fell to 13.1%, 10.0% and 5.7% at 100 uA, 300 uA and 1 mA pp. The loop gain at
+   1 MHz still reached 2.8 times idle, below the bootstrap's corner. At 2 mA pp the THD rose from
+   1.05% to 6.1%, over the specification's 5%, with the second harmonic at 6.0% against 0.65%.
+   The native shunt's body effect makes it compressive once its gate follows the midpoint, while
+   with a fixed gate its expansion had cancelled the rest of the stage's second harmonic. One
+   load-shunt finger (6.3%), a 200 Ohm degenerated load shunt (6.2%) and both gates bootstrapped
+   (7.1%) did not bring it back.
+2. A partial bootstrap, 20 to 100 kOhm, which leaves the gate tied below about 30 to 150 MHz. The
+   least margin at ss_hot became 52.8 degrees (30 kOhm) and 59.1 degrees (100 kOhm), but the
+   2 mA pp THD rose to 3.2%, 4.4% and 5.4% at 30, 50 and 100 kOhm (ss_hot), and to 4.9% and 7.1%
+   at 20 and 30 kOhm at ff_cold, against 1.05%. The loop gain at 1 and 10 MHz did not change.
+3. A feedback shunt without body effect: `nfet_01v8_lvt` in its own p-well with its body on
+   TIA_OUT (48/1 um through 300 kOhm and 32/0.5 um through 1 MOhm). Its threshold sits about
+   0.5 V above the native load shunt's, so the load shunt took the middle of the range alone.
+   At 2 mA pp VCTL reached 1.57 to 1.59 V, at its ceiling, and the THD was 14 to 17%.
+
+None was kept. The shunts stay native with a fixed gate, the loop-gain ratio is printed as row
+loop_gain_ratio and stands in `signoff/pending` with its best figure, and the THD over the range
+is recorded by `make thd-range`. A shunt whose gate follows the midpoint by a replica of its own
+body effect, or a feedback shunt split into segments with their own series resistors, would be
+the next designs to try.

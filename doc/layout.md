@@ -169,5 +169,35 @@ transimpedance does not move. Of that, 36 fF is to VDD (6 fF of it the clamp's p
 
 Only capacitance is extracted, so the wiring's resistance is not simulated. Antenna and density
 rules are not run. The upper n-tap strip in the injector is tied on li alone. Only the core is
-drawn, so the wiring between the core and the detector, integrator and buffer is neither drawn nor
-estimated.
+drawn. The wiring between the blocks is estimated, as the next section describes.
+
+## What is drawn, extracted and estimated
+
+The core (`tia_core`) is drawn, and every bench simulates its C-only extraction, which holds the
+wiring inside the core and nothing outside it. The detector, integrator, bias, buffer, the OUTREF
+and TOUT passives and the sequencer's kit cells are simulated from their schematics with junction
+areas. Every net that crosses a block boundary carries an estimated wire load in
+`cells/channel.sp`, and the sequencer's two wires carry theirs in `cells/preamp.sp`.
+
+The estimate is the route's length on the planned floorplan times 0.1 fF/um, for 0.5 um of met2.
+Magic's sky130 figures for met2 over the substrate (17.5 aF/um2 of area and 37.76 aF/um of fringe
+on each edge) give 0.084 fF/um, which is rounded up for neighbouring wires. The floorplan places
+the core at the macro's left edge with IN on that edge, the buffer and the peak detector beside
+the core's TIA_OUT side, the integrator next to the detector, and the bias under the core.
+
+| Net | Route | Length | Load |
+|---|---|---|---|
+| IN | pad route to the core's left edge | 140 um | 14 fF |
+| GATE | GATE to IN | 30 um | 3 fF |
+| TIA_OUT | core to the follower and the peak detector | 250 um | 25 fF |
+| VCTL | integrator to the shunts | 150 um | 15 fF |
+| VCAS | bias to the core and the detector's replica | 150 um | 15 fF |
+| bias lines (five) | bias to each block | 150 um each | 15 fF each |
+| DET, REF, IDLE | detector to integrator | 60 um each | 6 fF each |
+| INJ_EN, AGC_HOLD | pins to the injector and the integrator | 100 um each | 10 fF each |
+| OUT | follower to the pin, OUTREF and TOUT resistors | 250 um | 25 fF |
+| OUTREF, TOUT | to their pins | 100 um each | 10 fF each |
+| INJ_EN, AGC_HOLD in `preamp` | sequencer to the channel | 200 um each | 20 fF each |
+
+The pads' own capacitance is part of the bench's pad model, and the limiting amplifier's input
+stage carries 30 fF of wire on each input.
