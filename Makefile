@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout tmseq tmseq-sim tmseq-reset layout-picture crossings test-read-300 onset-300 model-sweep channel overload stimulus pad-cap plots results tmseq-flow tmseq-picture clean
+.PHONY: all test unit signoff layout tmseq tmseq-sim tmseq-reset layout-picture crossings test-read-300 onset-300 model-sweep outref-acq channel overload stimulus pad-cap plots results tmseq-flow tmseq-picture clean
 
 all: test
 
@@ -57,6 +57,20 @@ model-sweep: layout
 	    MODEL_STATES=sweep $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 \
 	      --out build/model_sweep/$$corner || status=1; done; exit $$status'
 
+# OUTREF's acquisition after power-up, onto 2 mA pp and back, at the four corners at once,
+# recorded in runs/outref_acq.md (about 6 minutes of CPU a corner)
+outref-acq: layout
+	mkdir -p build/outref_acq
+	bash scripts/record.sh runs/outref_acq.md "make outref-acq" \
+	  --attach build/outref_acq/tt/spec/table.md --attach build/outref_acq/ss_hot/spec/table.md \
+	  --attach build/outref_acq/ss_cold/spec/table.md --attach build/outref_acq/ff_cold/spec/table.md -- \
+	  bash -c 'pids=""; for corner in tt ss_hot ss_cold ff_cold; do \
+	    $(SIGNOFF) sim signoff/outref_acq.toml outref_acq --corner $$corner \
+	      --out build/outref_acq/$$corner > build/outref_acq/$$corner.log 2>&1 & pids="$$pids $$!"; done; \
+	    status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	    cat build/outref_acq/tt.log build/outref_acq/ss_hot.log build/outref_acq/ss_cold.log \
+	      build/outref_acq/ff_cold.log; exit $$status'
+
 # the core's layout, drawn by a klayout.db script
 layout:
 	mkdir -p build/layout
@@ -103,7 +117,13 @@ stimulus:
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_func.inc --high 20u --start 4u
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_overload.inc --high 2m --start 1.5u --repeats 12
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_func.inc --high 20u --start 50n --repeats 3
-	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_overload.inc --high 2m --start 50n --repeats 7
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_overload.inc --high 2m --start 50n --repeats 7 --run 72 --run-at 762
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_cid_func.inc --high 20u --start 50n --repeats 4 --run 72 --run-at 381
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_100u.inc --high 100u --start 50n --repeats 6
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_300u.inc --high 300u --start 50n --repeats 6
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_1m.inc --high 1m --start 50n --repeats 6
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_small.inc --high 20u --start 50n --repeats 94 --name Ismall
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_overload.inc --high 1.98m --start 5.97046039u --repeats 25 --name Ibig
 
 # capacitance of the kit's analog pad from Magic
 pad-cap:

@@ -10,12 +10,9 @@ xbuf tia_out OUT ib_buf VDD VSS buf
 xrt1 OUT tout_mid VSS sky130_fd_pr__res_high_po w=0.69 l=10
 xrt2 tout_mid TOUT VSS sky130_fd_pr__res_high_po w=0.69 l=10
 
-* slicing reference for the limiting amplifier
-* OUTREF is OUT low-passed at 0.75 MHz (100 kOhm, 2.1 pF). The mean of OUT follows the
-* corner, the AGC state, the mean photocurrent and the channel's own mismatch, which a
-* replica or a fixed level cannot. A PRBS7 run of 7 bits moves OUTREF by under 3% of the swing.
-xrref OUT OUTREF VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xcref OUTREF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* slicing reference for the limiting amplifier: OUT low-passed at 1.5 us, with fast
+* acquisition at power-up (cells/outref.sp)
+xoutref OUT OUTREF idle VDD VSS outref
 
 * estimated wire loads
 * Every net that crosses a block boundary carries its route from the floorplan in
@@ -35,6 +32,7 @@ cw_ib_int ib_int VSS 15f
 cw_det det VSS 6f  $ 60 um each, detector to integrator
 cw_ref ref VSS 6f
 cw_idle idle VSS 6f
+cw_idle_outref idle VSS 10f  $ 100 um more, detector to the OUTREF cell
 cw_inj_en INJ_EN VSS 10f  $ 100 um, pin to the injector
 cw_hold AGC_HOLD VSS 10f  $ 100 um, pin to the integrator
 cw_out OUT VSS 25f  $ 250 um, follower to the pin, OUTREF and TOUT resistors

@@ -210,6 +210,8 @@ def main():
     figure("bw_transistors_mhz", bw_transistors / 1e6)
     figure("bw_err_pct", 100 * (bw_model - bw_transistors) / bw_transistors)
     figure("outref_pole_mhz", reference_pole / 1e6)
+    figure("outref_tau_us", 1e6 / (2 * np.pi * reference_pole))
+    figure("cid_margin_pct", link.run_margin(decision))
     figure("noise_rx_na", sigmas[0] / np.abs(decision(np.array([tia.MID_BAND_HZ])))[0] * 1e9)
     figure("sens_ua", sensitivity * 1e6)
     figure("sens_dbm", sensitivity_dbm)

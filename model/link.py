@@ -118,3 +118,57 @@ class Eye:
         if excess(low) < 0:
             raise ValueError("the target BER is met below 1 nA, so the noise is missing")
         return float(np.exp(optimize.brentq(excess, low, high, xtol=1e-6)))
+
+
+# 72 consecutive identical digits, the tolerance that SONET and SDH receivers at 622.08 Mbit/s
+# are commonly held to
+RUN_BITS = 72
+
+
+def run_margin(response, run=RUN_BITS, bit_rate=BIT_RATE, samples_per_bit=SAMPLES_PER_BIT,
+               repeats=40):
+    """Share of the slicing margin left at the end of a run of identical digits, in %.
+
+    The record is `repeats` periods of PRBS7 with `run` ones then `run` zeros inserted half way,
+    through the channel's response (V/A, slicing reference included) with the slicer at zero.
+    It is circular, and its 8 us keep the run's own echo under a part in a thousand of the
+    margin with the slicing reference's pole near 0.1 MHz. The margin without the run is the
+    worst over the two pattern periods before it, at the phase that opens it most; the margin
+    with it is the worst, at that phase, over the run and the period after it. This is the
+    measure of scripts/cid.py on the transistors, on a linear channel with no noise.
+    """
+    pattern = _prbs7()
+    at = (repeats // 2) * len(pattern)
+    bits = np.concatenate([np.tile(pattern, repeats // 2), np.ones(run), np.zeros(run),
+                           np.tile(pattern, repeats - repeats // 2)])
+    points = bits.size * samples_per_bit
+    step = 1 / (bit_rate * samples_per_bit)
+    frequency = np.fft.rfftfreq(points, step)
+    wave = np.fft.irfft(np.fft.rfft(np.repeat(bits, samples_per_bit)) * response(frequency), points)
+    levels = wave.reshape(bits.size, samples_per_bit)
+    # the channel's delay is under a bit, so a bit is sampled within its own interval and the next
+    levels = np.concatenate([levels, np.roll(levels, -1, axis=0)], axis=1)
+    index = np.arange(bits.size)
+    before = (index >= at - 2 * len(pattern)) & (index < at)
+    after = (index >= at) & (index < at + 2 * run + len(pattern))
+
+    def margin(phase, chosen):
+        ones = levels[chosen & (bits == 1), phase]
+        zeros = levels[chosen & (bits == 0), phase]
+        return min(ones.min(), -zeros.max())
+
+    phase = max(range(levels.shape[1]), key=lambda p: margin(p, before))
+    without = margin(phase, before)
+    if without <= 0:
+        raise ValueError("the eye without the run is closed")
+    return 100 * margin(phase, after) / without
+
+
+def _prbs7():
+    """One period of x^7 + x^6 + 1 from the all-ones seed, as in scripts/prbs7.py."""
+    state, bits = 0x7F, []
+    for _ in range(127):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return np.array(bits, dtype=float)

@@ -41,11 +41,35 @@ def align(time, value, start, rate):
     return centre, polarity, strength
 
 
+def width(margins, centre):
+    """Horizontal opening, in UI, of margins sampled at STEPS phases a UI, centre being the best.
+
+    The opening is the span of phases around the best one where the margin stays positive,
+    each end interpolated linearly to its zero crossing. The margins hold one bit's label on
+    either side of it, so a crossing cannot hide behind the next bit. An opening wider than
+    one UI is taken as one UI, and a margin positive at no phase opens nothing.
+    """
+    margins = np.asarray(margins, dtype=float)
+    if margins[centre] <= 0:
+        return 0.0
+    ends = []
+    for direction in (-1, 1):
+        inside = centre
+        while 0 <= inside + direction < margins.size and margins[inside + direction] > 0:
+            inside += direction
+        if not 0 <= inside + direction < margins.size:
+            return 1.0
+        here, beyond = margins[inside], margins[inside + direction]
+        ends.append(inside + direction * here / (here - beyond))
+    return float(min((ends[1] - ends[0]) / STEPS, 1.0))
+
+
 def eye(time, value, start, rate, threshold=None):
     """Inner and outer eye height at the best phase, in the signal's own polarity.
 
     With a threshold, the best phase is the one that opens the eye most about that fixed
-    level, and found["centred"] is twice the smaller margin of the ones and zeros to it.
+    level, found["centred"] is twice the smaller margin of the ones and zeros to it, and
+    found["width"] is the span of phases, in UI, over which that margin is positive.
     """
     interval = 1.0 / rate
     centre, polarity, strength = align(time, value, start, rate)
@@ -73,9 +97,20 @@ def eye(time, value, start, rate, threshold=None):
         if best is None or score > best[0]:
             best = (score, inner, outer, centred, offset)
     _, inner, outer, centred, offset = best
+
+    # the opening about the threshold, from the best phase out to a UI on either side
+    opening = None
+    if threshold is not None:
+        level = polarity * threshold
+        margins = []
+        for shift in np.arange(-STEPS, STEPS + 1) / STEPS * interval:
+            sample = polarity * np.interp(centre + index * interval + offset + shift, time, value)
+            margins.append(min(sample[bits == 1].min() - level, level - sample[bits == 0].max()))
+        opening = width(margins, STEPS)
     delay = (centre - start) % (LENGTH * interval)
     return inner, outer, {"bits": index.size, "polarity": polarity, "phase": offset / interval,
-                          "delay": delay, "correlation": strength, "centred": centred}
+                          "delay": delay, "correlation": strength, "centred": centred,
+                          "width": opening}
 
 
 def main():
@@ -88,6 +123,9 @@ def main():
     parser.add_argument("--rate", default=str(BIT_RATE), help="bit rate (default 622.08e6)")
     parser.add_argument("--threshold", help="decision level in V for --figure eye_centre_mv")
     parser.add_argument("--figure", choices=("eye_mv", "eye_pct", "eye_centre_mv"), default="eye_mv")
+    parser.add_argument("--width", action="store_true",
+                        help="with --figure eye_centre_mv, also print eye_width_ui: the phases, in UI, "
+                             "over which the eye is open about the threshold")
     args = parser.parse_args()
     try:
         start, rate = number(args.start), number(args.rate)
@@ -97,6 +135,8 @@ def main():
         parser.error(str(error))
     if (threshold is None) != (args.figure != "eye_centre_mv"):
         parser.error("--threshold goes with --figure eye_centre_mv, and only with it")
+    if args.width and threshold is None:
+        parser.error("--width goes with --threshold and --figure eye_centre_mv")
 
     def measure():
         table = read_table(args.record, scale="time")
@@ -110,8 +150,12 @@ def main():
                         f"{found['delay'] * 1e9:.4f} ns after {start:g} s, phase {found['phase']:+.3f} UI, "
                         f"inner {inner * 1e3:.4g} mV, outer {outer * 1e3:.4g} mV")
         if args.figure == "eye_centre_mv":
-            progress("eye", f"opening about {threshold:g} V: {found['centred'] * 1e3:.4g} mV")
-            return [("eye_centre_mv", found["centred"] * 1e3)]
+            progress("eye", f"opening about {threshold:g} V: {found['centred'] * 1e3:.4g} mV, "
+                            f"{found['width']:.4g} UI")
+            figures = [("eye_centre_mv", found["centred"] * 1e3)]
+            if args.width:
+                figures.append(("eye_width_ui", found["width"]))
+            return figures
         if args.figure == "eye_mv":
             return [("eye_mv", inner * 1e3)]
         if outer <= 0:

@@ -188,3 +188,89 @@ def test_threshold_options_must_agree(tmp_path, options):
     time, value = waveform(0.2 * pattern(2, 0), first=0.0)
     code, figures, _ = measure(write(tmp_path / "eye.txt", time, value), *options)
     assert code != 0 and not figures
+
+
+def skewed(bits, first, amplitude, edge, rise_delay=0.0, step=5e-12):
+    """NRZ of +-amplitude with linear 0-100% edges of the given length, each centred on its
+    bit boundary, the rising ones rise_delay later (duty-cycle distortion)."""
+    points_t, points_v = [0.0], [-amplitude if bits[0] == 0 else amplitude]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            centre = first + k * INTERVAL + (rise_delay if bits[k] else 0.0)
+            points_t += [centre - edge / 2, centre + edge / 2]
+            points_v += [points_v[-1], amplitude if bits[k] else -amplitude]
+    time = np.arange(0.0, first + len(bits) * INTERVAL, step)
+    return time, np.interp(time, points_t, points_v)
+
+
+def width_of(tmp_path, time, value, threshold):
+    code, figures, message = measure(write(tmp_path / "eye.txt", time, value, name="eye"),
+                                     "--signal", "eye", "--start", "2n", "--threshold", str(threshold),
+                                     "--figure", "eye_centre_mv", "--width")
+    assert code == 0, message
+    return figures["eye_width_ui"], figures["eye_centre_mv"]
+
+
+def test_width_of_clean_eye(tmp_path):
+    print("+-100 mV, 0.4 UI edges centred on the boundaries, threshold in the middle: 1 UI")
+    time, value = skewed(pattern(2, 3), 2e-9, 0.1, 0.4 * INTERVAL)
+    assert width_of(tmp_path, time, value, 0.0)[0] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("edge, expected", [(0.4, 0.8), (0.8, 0.6)])
+def test_width_with_threshold_off_centre(tmp_path, edge, expected):
+    print(f"+-100 mV, {edge} UI edges, threshold at +50 mV: the edges cross it {edge / 4} UI "
+          f"inside each boundary, so a doubled edge closes the eye twice as far")
+    time, value = skewed(pattern(2, 41), 2e-9, 0.1, edge * INTERVAL)
+    opening, height = width_of(tmp_path, time, value, 0.05)
+    assert opening == pytest.approx(expected, abs=0.01)
+    assert height == pytest.approx(100.0, abs=0.5)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_width_with_late_rising_edge(tmp_path, sign):
+    print(f"rising edges 0.2 UI late, sign {sign:+.0f} (a falling edge late when inverted): 0.8 UI")
+    time, value = skewed(pattern(2, 77), 2e-9, 0.1, 0.2 * INTERVAL, rise_delay=0.2 * INTERVAL)
+    assert width_of(tmp_path, time, sign * value, 0.0)[0] == pytest.approx(0.8, abs=0.01)
+
+
+def test_width_in_ui_at_another_rate(tmp_path):
+    print("the same eye at half the bit rate, measured with --rate 311.04e6: the same width in UI")
+    bits = pattern(2, 3)
+    points_t, points_v = [0.0], [-0.1 if bits[0] == 0 else 0.1]
+    slow = 2 * INTERVAL
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            points_t += [2e-9 + k * slow - 0.2 * slow, 2e-9 + k * slow + 0.2 * slow]
+            points_v += [points_v[-1], 0.1 if bits[k] else -0.1]
+    time = np.arange(0.0, 2e-9 + len(bits) * slow, 5e-12)
+    value = np.interp(time, points_t, points_v)
+    code, figures, _ = measure(write(tmp_path / "eye.txt", time, value, name="eye"),
+                               "--signal", "eye", "--start", "2n", "--rate", "311.04e6",
+                               "--threshold", "0.05", "--figure", "eye_centre_mv", "--width")
+    assert code == 0 and figures["eye_width_ui"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_width_of_closed_eye_is_zero(tmp_path):
+    print("threshold above every one: no opening")
+    time, value = skewed(pattern(2, 3), 2e-9, 0.1, 0.4 * INTERVAL)
+    opening, height = width_of(tmp_path, time, value, 0.15)
+    assert opening == 0.0 and height < 0
+
+
+def test_width_of_garbled_record_fails(tmp_path):
+    print("record cut in the middle of a line, with --width")
+    time, value = skewed(pattern(2, 3), 2e-9, 0.1, 0.4 * INTERVAL)
+    path = write(tmp_path / "eye.txt", time, value, name="eye")
+    text = path.read_text()
+    path.write_text(text[: len(text) // 3] + "\n 1.0e-6 garbage\n")
+    code, figures, message = measure(path, "--signal", "eye", "--start", "2n", "--threshold", "0",
+                                     "--figure", "eye_centre_mv", "--width")
+    assert code != 0 and not figures and "line" in message
+
+
+def test_width_needs_threshold(tmp_path):
+    print("--width without --threshold is refused")
+    time, value = skewed(pattern(2, 3), 2e-9, 0.1, 0.4 * INTERVAL)
+    code, figures, _ = measure(write(tmp_path / "eye.txt", time, value), "--width")
+    assert code != 0 and not figures

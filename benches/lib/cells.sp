@@ -8,6 +8,7 @@
 .include ../../cells/agc_int.sp
 .include ../../cells/bias.sp
 .include ../../cells/buf.sp
+.include ../../cells/outref.sp
 .include ../../cells/channel.sp
 .include ../../cells/preamp_ana.sp
 .include ../../cells/preamp.sp

@@ -36,7 +36,7 @@ while state < length(currents)
 
   * transimpedance at OUT and at TIA_OUT, and the slicing reference
   destroy all
-  ac dec 40 10k 20g
+  ac dec 40 1k 20g
   wrdata channel_{$index}.txt v(out) v(xdut.xchannel.tia_out) v(outref)
 
   * noise at OUT, and referred to the photocurrent

@@ -29,7 +29,7 @@ while state < length(currents)
   let current = currents[state]
   alter iph dc = $&current
   destroy all
-  ac dec 40 10k 20g
+  ac dec 40 1k 20g
   let feedback = i(vsense) / v(xdut.xchannel.tia_out)
   wrdata feedback_{$index}.txt feedback
   let state = state + 1

@@ -28,7 +28,7 @@ while state < length(currents)
   let current = currents[state]
   alter iph dc = $&current
   destroy all
-  ac dec 40 10k 20g
+  ac dec 40 1k 20g
   let gain = -v(xdut.xchannel.tia_out) / v(in)
   wrdata gain_{$index}.txt gain
   let state = state + 1

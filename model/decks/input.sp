@@ -26,7 +26,7 @@ while state < length(currents)
   let current = currents[state]
   alter iph dc = $&current
   destroy all
-  ac dec 40 10k 20g
+  ac dec 40 1k 20g
   let zin = v(photo)
   wrdata input_{$index}.txt zin
   let state = state + 1
