@@ -122,8 +122,8 @@ stimulus:
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_100u.inc --high 100u --start 50n --repeats 6
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_300u.inc --high 300u --start 50n --repeats 6
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_1m.inc --high 1m --start 50n --repeats 6
-	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_small.inc --high 20u --start 50n --repeats 94 --name Ismall
-	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_overload.inc --high 1.98m --start 5.97046039u --repeats 25 --name Ibig
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_small.inc --high 20u --start 50n --repeats 116 --name Ismall
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_overload.inc --high 1.98m --start 10.05353652u --repeats 25 --name Ibig
 
 # capacitance of the kit's analog pad from Magic
 pad-cap:

@@ -1,5 +1,5 @@
 * 72 consecutive identical digits inside PRBS7 at 20 uA pp, at the limiting amplifier
-* CPU time: about 17 s a corner (1.1 us of transient on the whole channel).
+* CPU time: about 23 s a corner (1.1 us of transient on the whole channel; 22.7 s at tt on a loaded host).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/cells.sp
 .include lib/frontend.sp

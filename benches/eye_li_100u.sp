@@ -1,5 +1,5 @@
 * Limiting amplifier's eye at 100 uA pp PRBS7 once the AGC has settled
-* CPU time: about 20 s a corner (1.28 us of transient on the whole channel).
+* CPU time: about 25 s a corner (1.28 us of transient on the whole channel; 24.7 s for 300 uA at tt on a loaded host).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/cells.sp
 .include lib/frontend.sp

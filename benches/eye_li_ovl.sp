@@ -1,5 +1,5 @@
 * Limiting amplifier's slicing of PRBS7 at 2 mA pp after AGC acquisition, and 72 consecutive identical digits
-* CPU time: about 30 s a corner (1.72 us of transient on the whole channel at overload).
+* CPU time: about 32 s a corner (1.72 us of transient on the whole channel at overload; 32.0 s at tt on a loaded host, 24 s for the 1.48 us bench before it).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/cells.sp
 .include lib/frontend.sp

@@ -1,5 +1,5 @@
 * OUTREF's acquisition after power-up, onto a 2 mA pp overload and back from it
-* CPU time: about 6 minutes a corner (19.15 us of transient on the whole channel). Run by
+* CPU time: about 6 minutes a corner (23.65 us of transient on the whole channel; 5.6 to 5.7 min on a loaded host). Run by
 * make outref-acq at the four corners and recorded in runs/outref_acq.md; not in CI.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include lib/cells.sp
@@ -18,7 +18,7 @@ xpadit itest itest_pad vdd 0 pad_analog
 xpadto tout tout_pad vdd 0 pad_analog
 xload out outref vddl 0 li_load
 
-* PRBS7 at 20 uA pp from 50 ns to the end; from 5.97 us to 11.07 us a second, aligned
+* PRBS7 at 20 uA pp from 50 ns to the end; from 10.05 us to 15.16 us a second, aligned
 * source adds 1.98 mA pp, so the light is 2 mA pp there
 .include ../tests/cases/prbs7_acq_small.inc
 .include ../tests/cases/prbs7_acq_overload.inc
@@ -33,9 +33,9 @@ rhold hold_drive agc_hold 1k
 set wr_singlescale
 set wr_vecnames
 save v(out) v(outref) v(xdut.xchannel.vctl)
-tran 50p 19.15u 0 200p
+tran 50p 23.65u 0 200p
 wrdata acq.txt v(out) v(outref) v(xdut.xchannel.vctl)
-meas tran vctl_overload avg v(xdut.xchannel.vctl) from=10.5u to=11u
-meas tran vctl_end avg v(xdut.xchannel.vctl) from=18.5u to=19u
+meas tran vctl_overload avg v(xdut.xchannel.vctl) from=14.6u to=15.1u
+meas tran vctl_end avg v(xdut.xchannel.vctl) from=23u to=23.5u
 .endc
 .end

@@ -25,12 +25,12 @@ def moving_mean(time, value, period):
 
 
 def settle(grid, error, band, start, stop, period):
-    """Time after start of the last moment in [start, stop) that |error| exceeds the band.
-
-    The error must stay inside the band over the last period before stop, or the segment is
-    too short to show the acquisition."""
-    inside = (grid >= start) & (grid < stop) & np.isfinite(error)
-    tail = inside & (grid >= stop - period)
+    """Time after start of the last moment that |error| exceeds the band, up to half a period
+    before stop, where the mean of OUT over a period centred on the moment starts to take in
+    what follows stop. The error must stay inside the band over the last period of that, or
+    the segment is too short to show the acquisition."""
+    inside = (grid >= start) & (grid < stop - period / 2) & np.isfinite(error)
+    tail = inside & (grid >= stop - 1.5 * period)
     if not np.any(tail):
         raise MeasureError(f"no samples before {stop:g} s")
     if np.any(np.abs(error[tail]) > band):
@@ -71,8 +71,8 @@ def main():
             chosen = (grid >= before - 2 * period) & (grid < before) & np.isfinite(mean)
             return float(np.mean(np.abs(sample[chosen] - mean[chosen])))
 
-        small, large = half_swing(grid[-1] - period), half_swing(stop)
-        end = grid[-1] - period / 2
+        small, large = half_swing(grid[-1] - period), half_swing(stop - period / 2)
+        end = grid[-1]
         figures = [("acq_powerup_us", settle(grid, error, share * small, ramp_end, start, period)),
                    ("acq_overload_us", settle(grid, error, share * large, start, stop, period)),
                    ("acq_recover_us", settle(grid, error, share * small, stop, end, period))]

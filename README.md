@@ -17,7 +17,7 @@ Every block is hand-written SPICE on the kit's devices (`sky130_fd_pr`), simulat
    photodiode     |                                           |
   I || 0.6 pF --[pad]-- IN --+-- tia_gain ----- TIA_OUT --+-- buf ---- OUT ---> limiting amplifier
                              |  (CS + cascode,     |       |  (PMOS      |        input stage
-                             |   resistor load)    |       |  follower)  +-- 100 kOhm -- OUTREF ---> (second input)
+                             |   resistor load)    |       |  follower)  +-- outref ---- OUTREF ---> (second input)
   tester -> ITEST --> inj ---+                     |       |             +-- 10 kOhm -- TOUT --[pad]--> tester
   (100 uA)   (10:1) INJ_EN   +------ tia_rf -------+       |
                              +-- agc_shunt (R_F, load) <---+-- agc_det --> agc_int --> VCTL
@@ -162,17 +162,20 @@ make results
 make plots
 ```
 
-Four longer runs stay outside CI and write their verdicts, failures too, to `runs/`. `make
+Five longer runs stay outside CI and write their verdicts, failures too, to `runs/`. `make
 crossings` runs the shortest benches at four crossings of supply, temperature and passives
 (`signoff/crossings.toml`, which CI also runs), `make test-read-300` and `make onset-300` run
-the test read and the AGC onset with 300 mismatch samples at every corner, and `make model-sweep`
-runs the channel model (`doc/model.md`) over 48 AGC states at every corner:
+the test read and the AGC onset with 300 mismatch samples at every corner, `make model-sweep`
+runs the channel model (`doc/model.md`) over 48 AGC states at every corner, and `make outref-acq`
+times OUTREF's acquisition after power-up, onto a 2 mA pp overload and back from it at every
+corner (`runs/outref_acq.md`):
 
 ```
 make crossings
 make test-read-300
 make onset-300
 make model-sweep
+make outref-acq
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a
@@ -187,7 +190,7 @@ too. `.ci/run` installs the Python packages in `requirements.txt`.
 |---|---|---|
 | IN | input | Photodiode anode, through the kit's analog pad. Photocurrent flows into IN. |
 | OUT | output | Buffer output, DC coupled to the limiting amplifier's input stage (about 1.2 V at tt). |
-| OUTREF | output | Slicing reference for the limiting amplifier's second input: OUT low-passed at 0.75 MHz (100 kOhm, 2.1 pF). It must drive a gate only, because any DC load shifts it from the mean of OUT. |
+| OUTREF | output | Slicing reference for the limiting amplifier's second input: OUT low-passed with a 1.8 us time constant at tt (850 kOhm, 2.1 pF), so that 72 identical digits take under 10% of the slicing margin, and put on OUT by a fast path for about 2.6 us after the gain stage has its bias at power-up. It must drive a gate only, because any DC load shifts it from the mean of OUT. |
 | TOUT | output | Test output for the wafer tester: OUT through 10 kOhm, to an analog pad. |
 | ITEST | input | Test current. The tester draws 100 uA out of this pin. Left open in the product. |
 | TEST_EN | input | Test mode (IP top `preamp`), into the sequencer only. While it is low, every flop of the sequencer is cleared. |
@@ -210,7 +213,8 @@ too. `.ci/run` installs the Python packages in `requirements.txt`.
 | `agc_int` | `cells/agc_int.sp` | degenerated-pair integrator on 8 pF with a cascoded output mirror, hold switch, power-up hold released by IDLE, which also lifts DET |
 | `bias` | `cells/bias.sp` | cascoded beta multiplier with start-up, five 20 uA outputs and VCAS |
 | `buf` | `cells/buf.sp` | `pfet_01v8_lvt` source follower in its own n-well, 0.75 mA from a degenerated source |
-| `channel` | `cells/channel.sp` | all of the above, the OUTREF low-pass and the TOUT resistors, with the input device's gate as its own port (GATE) |
+| `outref` | `cells/outref.sp` | slicing reference: OUT through 850 kOhm of `res_high_po` onto a 2.1 pF MIM, and a PMOS switch with 100 kOhm that puts OUTREF on OUT at power-up, timed from IDLE like the AGC's power-up hold |
+| `channel` | `cells/channel.sp` | all of the above and the TOUT resistors, with the input device's gate as its own port (GATE) |
 | `preamp_ana` | `cells/preamp_ana.sp` | analog top: `channel` with GATE joined to IN |
 | `tmseq` | `rtl/tmseq.sv` | test-mode sequencer on `sky130_fd_sc_hd`: AGC_HOLD on the second TCK edge after TEST_EN, INJ_EN 16 periods later, TRDY 16 after that (`doc/logic.md`) |
 | `preamp` | `cells/preamp.sp` | IP top: `preamp_ana` with `tmseq` from its gate netlist (`build/tmseq/tmseq.sp`) |

@@ -14,7 +14,7 @@ wafer tester read the transimpedance with no light.
 |---|---|---|
 | IN | input | Photodiode anode, through the kit's analog pad. Photocurrent flows into IN and pulls OUT down. |
 | OUT | output | Buffer output, DC coupled to the limiting amplifier's input stage, about 1.2 V at tt. |
-| OUTREF | output | Slicing reference: OUT low-passed at 0.75 MHz (100 kOhm, 2.1 pF). It must drive a gate only, because any DC load shifts it from the mean of OUT. |
+| OUTREF | output | Slicing reference: OUT low-passed with a 1.8 us time constant at tt (850 kOhm, 2.1 pF), put on OUT by a fast path at power-up. It must drive a gate only, because any DC load shifts it from the mean of OUT. |
 | TOUT | output | Test output: OUT through 10 kOhm, to an analog pad. |
 | ITEST | input | Test current. The tester draws 100 uA out of this pin. Leave it open in the product. |
 | TEST_EN | input | Test mode, active high. Hold it low in the product. |
@@ -138,6 +138,70 @@ The bias starts by itself from supply ramps of 1 us and 100 us, and settles with
 of the ramp at every corner. The AGC is held idle until about 0.5 us after the gain stage has its
 bias, so VCTL stays within a few mV of its idle level through the start-up.
 
+## Slicing reference (OUTREF)
+
+OUTREF is OUT through 850 kOhm of `res_high_po` onto a 2.1 pF MIM (`cells/outref.sp`), so the
+limiting amplifier slices OUT at its own mean, whatever the corner, the AGC state, the mean
+photocurrent and the channel's mismatch. The time constant is 1.81 us at tt, 2.31 us at ss_hot,
+2.17 us at ss_cold and 1.38 us at ff_cold (the model's fit, `doc/model.md`). The resistor is
+850 um of 0.35 um poly, about 1400 um2 drawn; the MIM is 32 by 32 um on met3. The same pole from
+100 kOhm would need 18 pF (95 by 95 um of MIM). The fast path and its timer add 1000 um of the
+same poly (about 1600 um2), an 8 pF MIM (63 by 63 um) and six small devices.
+
+Long runs. Receivers on 622 Mbit/s SONET and SDH links are commonly held to 72 consecutive
+identical digits (116 ns). The table gives the slicing margin at the limiting amplifier's
+differential output over 72 ones then 72 zeros inside PRBS7 and the period after them, against
+the margin over the pattern without them, with the AGC settled (benches `cid` and `eye_li_ovl`,
+figure `cid_margin_pct`, at each corner's nominal devices):
+
+| Corner | 20 uA pp | 2 mA pp | VCTL's sag over the run at 2 mA pp | Model, AGC idle |
+|---|---|---|---|---|
+| tt | 95.2% | 79.3% | 170 mV | 93.8% |
+| ss_hot | 96.4% | 86.8% | 96 mV | 95.6% |
+| ss_cold | 96.6% | 85.3% | 48 mV | 95.0% |
+| ff_cold | 94.9% | 73.5% | 295 mV | 92.8% |
+
+At 20 uA pp the run takes 3 to 5% of the margin. At 2 mA pp it takes 13 to 27%, and that is the
+AGC's doing: its detector reads the run of ones as a deeper peak and the run of zeros as a fading
+one, so VCTL rises over the ones, lifting them toward OUTREF, and sags over the zeros. OUTREF's own
+move takes 6 to 9% of the margin there (`cid_slicer_reference_pct`). Row `cid_overload` is open
+until the AGC holds VCTL over the run.
+
+Acquisition. From `make outref-acq` (`runs/outref_acq.md`): the time until OUTREF stays within 10%
+of the half swing of OUT's mean over a PRBS7 period, that is until OUTREF costs at most 10% of the
+slicing margin.
+
+| Corner | After power-up, 20 uA pp through the 1 us ramp, from the ramp's end | Onto 2 mA pp, from its first bit | Back to 20 uA pp after 2 mA pp, from its last bit |
+|---|---|---|---|
+| tt | 5.8 us | 2.8 us | 5.3 us |
+| ss_hot | 6.0 us | 3.0 us | 6.1 us |
+| ss_cold | 7.6 us | 2.9 us | 5.9 us |
+| ff_cold | 5.2 us | 2.4 us | 4.5 us |
+
+At power-up a PMOS switch with 100 kOhm in series puts OUTREF on OUT with a 0.19 us time constant
+until about 2.6 us after the gain stage has its bias, timed from the same replica (IDLE) as the
+AGC's power-up hold. OUT itself keeps settling for a few microseconds more, as the bias does,
+and OUTREF follows that last part with its own time constant. After a change of the AGC's state
+there is no fast path: the acquisition onto an overload and back from it is about three time
+constants of OUTREF.
+
+Eyes over the range. The limiting amplifier's eye about zero with the AGC settled on PRBS7, at
+the corners where the range is hardest (rows `li_eye_100u` to `li_eye_1m_width`, at least 40 mV
+and 0.5 UI), and at tt:
+
+| Amplitude | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 100 uA pp | 282.5 mV, 0.925 UI | 275.1 mV, 0.919 UI | 354.3 mV, 0.908 UI | 375.5 mV, 0.930 UI |
+| 300 uA pp | 277.1 mV, 0.907 UI | 276.2 mV, 0.911 UI | 347.6 mV, 0.886 UI | 360.2 mV, 0.896 UI |
+| 1 mA pp | 291.3 mV, 0.961 UI | 286.7 mV, 0.972 UI | 361.9 mV, 0.945 UI | 379.2 mV, 0.945 UI |
+
+The height is least at ss_hot and the width at ss_cold, so CI holds these rows there. Half a UI
+of width leaves the clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH
+receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages,
+the clock recovery's phase error and the latch's aperture. These benches and the overload's
+hold OUTREF on the mean of OUT over the last pattern period until the eye is read (a bench aid,
+`benches/lib/acquire.sp`), so they show the eye after OUTREF's acquisition, not during it.
+
 ## Optical sensitivity and overload
 
 The model predicts both at each corner. It assumes a 1310 nm InGaAs/InP PIN photodiode as in the
@@ -239,3 +303,7 @@ conditions (73.94 dBOhm, ss with passives high) plus the reading's 4.4%.
 - Only the TIA core and the sequencer are drawn. The detector, integrator, bias and buffer are
   simulated from their schematics, and the wiring between the core and them is not estimated.
 - The sort limits come from simulation. They must be checked against silicon before use.
+- 72 consecutive identical digits at 2 mA pp leave 73 to 87% of the slicing margin, under the 90%
+  aimed for, because the AGC's control voltage moves over the run (row `cid_overload`, open).
+- OUTREF takes 4.5 to 6.1 us to come back within 10% of the margin after an overload ends, and
+  5.2 to 7.6 us after power-up; a slicer that needs its full margin sooner will see errors.

@@ -369,3 +369,39 @@ testseq_agc_free and testseq_idle. Both are in mV and are that small, so the ben
 about the AGC's regulation, and the bench now also turns on 200 uA of DC light 0.42 us after
 TEST_EN falls. Row testseq_agc_free holds the rise of VCTL
 (525 mV at tt, at least 100 mV), and row testseq_agc_settled its drift once settled.
+
+## The slicing reference over 72 identical digits
+With OUTREF at 0.21 us (100 kOhm, 2.1 pF), 72 ones then 72 zeros inside PRBS7 at 20 uA pp left
+59% of the slicing margin at the limiting amplifier's output at tt (`cid` bench). OUTREF is now
+850 kOhm on the same MIM (1.8 us at tt, `cells/outref.sp`). A first cut at 700 kOhm (1.5 us) left
+the model's 72-digit margin at 90.9% at ff_cold, where the passives are low and the time
+constant is 1.13 us, too near row model_cid's 90%.
+
+Met while building the benches:
+- An acquisition aid that took OUT's mean over one PRBS7 period through a lossless line
+  (`T` element, 204 ns delay) stopped the overload eye at 415 ns with "timestep too small" on
+  OUT. The aid (`benches/lib/acquire.sp`) now integrates OUT over one period in a gated
+  integrator and pulls OUTREF onto that mean for 20 ns.
+- An 8 pF MOS capacitor for the power-up timer (`nfet_01v8`, 30 by 30 um, then 40 by 8 um in
+  four fingers) first found no model bin, and then read 17 fF in a 1 MHz AC run, so the timer
+  uses an 8 pF MIM.
+- A fast-acquire path that ended with the AGC's own power-up hold (0.5 us after IDLE comes
+  down) left OUTREF 30 to 40 mV off OUT's mean, because OUT itself keeps rising by 80 mV for
+  about 2.5 us after that at tt (the bias's IB_GAIN settles with a time constant near 1 us, and
+  the gain stage's current source follows it through its 0.3 MHz filter) and by 60 mV until
+  about 6 us at ss_cold. The old 0.21 us OUTREF hid that drift. The path now lasts about 2.6 us
+  more, on its own timer, and OUTREF still lags OUT by up to 9 mV while OUT settles.
+- The acquisition script first compared OUTREF with OUT's mean over a period centred on the
+  moment up to the very end of a segment, where that period takes in the next segment, and
+  reported every corner unsettled by 100 mV. It now stops half a period short.
+
+## 72 identical digits at 2 mA pp: the AGC, not OUTREF
+At 2 mA pp with the AGC settled the margin at the end of the run is 73 to 87% of the margin
+without it at the limiting amplifier's output over the four corners (row cid_overload), against
+90%. Most of the loss is the AGC's:
+over the 72 ones the detector reads a deeper peak than the pattern's short ones give, and VCTL
+rises by about 60 mV at tt, which lifts the ones at OUT by 23 mV toward OUTREF; over the 72
+zeros the detector droops by 200 mV and VCTL sags by 48 to 295 mV (`vctl_sag_mv`), which the
+bits after the run see. OUTREF's own move takes 6 to 9% of the margin (`cid_slicer_reference_pct`).
+The row is on `signoff/pending` until the AGC's detector and drive, being redesigned, hold
+VCTL over the run.

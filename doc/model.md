@@ -26,8 +26,8 @@ its channel conductance and r_f by that and its transconductance too, because it
 VCTL while its source moves with TIA_OUT. H_b is the buffer into the limiting amplifier's input
 stage.
 
-The slicer sees OUT less OUTREF, and OUTREF is OUT through a single pole (the 100 kOhm, 2.1 pF
-filter in `channel`). A 400 MHz fourth-order Bessel low-pass follows, as in the optical
+The slicer sees OUT less OUTREF, and OUTREF is OUT through a single pole (the 850 kOhm, 2.1 pF
+filter in `outref`, 1.8 us at tt). A 400 MHz fourth-order Bessel low-pass follows, as in the optical
 measurement of Chen 2006 ("RFIC Applications with CMOS Technology", section 5.5). It stands in for
 the limiting amplifier's bandwidth, which is not designed yet.
 
@@ -46,7 +46,8 @@ short a node at AC while leaving the DC loop, and with it the AGC state, alone.
 | `feedback.sp` | TIA_OUT, IN at AC ground | current into IN over TIA_OUT | r_f, C_f |
 | `channel.sp` | photocurrent | OUT, TIA_OUT, OUTREF, `.noise` at OUT, VCTL and its ceiling, V(IN) | buffer, OUTREF pole, noise, AGC state, the transistors' bandwidth |
 
-Conductances and gains are read at 10 MHz, the specification's mid-band. Poles and capacitances
+The decks sweep from 1 kHz, two decades under the OUTREF pole, so that the pole is read against
+OUTREF's level at DC. Conductances and gains are read at 10 MHz, the specification's mid-band. Poles and capacitances
 are fitted from 10 MHz to 1 GHz. The gain stage's two poles are fitted to its complex gain, so
 that its excess phase near the loop's crossover counts as it does in the closed loop. They are
 fitted as time constants bounded at zero, so a stage that the AGC has cut to a single pole
@@ -110,7 +111,9 @@ row `dr_stretch` is a stretch row.
 | Bandwidth, model (MHz) | 660.8 | 594.9 | 662.5 | 683.9 |
 | Bandwidth, transistors (MHz) | 650.5 | 591.3 | 651.9 | 668.7 |
 | Bandwidth error (`bw_err_pct`) | +1.6% | +0.6% | +1.6% | +2.3% |
-| OUTREF pole (MHz) | 0.747 | 0.587 | 0.624 | 0.982 |
+| OUTREF pole (MHz) | 0.0879 | 0.0690 | 0.0734 | 0.1157 |
+| OUTREF time constant (`outref_tau_us`) | 1.81 us | 2.31 us | 2.17 us | 1.38 us |
+| 72-digit margin (`cid_margin_pct`) | 93.8% | 95.6% | 95.0% | 92.8% |
 | Input noise in the receive band (nA rms) | 74.3 | 78.2 | 61.5 | 68.1 |
 | Sensitivity (uA pp) | 0.97 | 1.00 | 0.79 | 0.92 |
 | Sensitivity (dBm) | -31.6 | -31.4 | -32.5 | -31.8 |
@@ -147,11 +150,31 @@ there. The overload is then read at the state below the null without interpolati
 states put it at 3.15 mA pp.
 
 Row `model_sensitivity` holds the model's sensitivity at every corner to -29 dBm, the figure that
-Chen 2006 measured on its 622 Mbit/s preamplifier (section 5.5). Its fault,
-`tests/faults/outref_resistor_length.patch`, shortens the OUTREF resistor tenfold. The reference
-then follows OUT at 7 MHz, and over the PRBS's long runs the sensitivity falls to -27.7 dBm at
-tt, -28.6 dBm at ss_hot and -26.2 dBm at ff_cold, which the row refuses. At ss_cold it falls to
--29.4 dBm, which the row still takes.
+Chen 2006 measured on its 622 Mbit/s preamplifier (section 5.5).
+
+The OUTREF pole, its time constant and the 72-digit margin in the table come from the model runs
+of the 850 kOhm OUTREF on the present circuit (`signoff sim signoff/preamp.toml model`); the other
+rows are those of the run named above.
+
+## 72 consecutive identical digits
+
+Receivers on 622 Mbit/s SONET and SDH links are commonly held to 72 consecutive identical digits.
+The bench computes the slicing margin left at the end of such a run from the model's response at
+AGC idle, with its fitted OUTREF pole: 40 periods of PRBS7 with 72 ones then 72 zeros inserted half
+way, through the model's response and the receive filter, with the slicer at zero and no noise.
+The margin without the run is the worst over the two pattern periods before it, at the phase that
+opens it most, and the margin with it is the worst at that phase over the run and the period
+after it, which is how `scripts/cid.py` reads the transistors (bench `cid`, row `cid`). The
+figure, `cid_margin_pct`, is the second over the first, and row `model_cid` holds it to at least
+90% at every corner. It follows exp(-T / tau) closely, T being the 116 ns of the run: the ones
+at its end are settled, and OUTREF has moved toward them by 1 - exp(-T / tau) of the half swing.
+It is least at ff_cold, where the passives are low and the time constant is shortest.
+
+The fault `tests/faults/outref_resistor_length.patch` shortens the OUTREF resistor tenfold. The
+reference then follows OUT with 0.18 us, and the 72-digit margin falls to 52.7% at tt, which row
+`model_cid` refuses. The sensitivity barely moves (-31.5 dBm at tt), because with bits taken as
+independent a 0.18 us pole still averages over about a hundred bits, so row `model_sensitivity`
+would no longer catch it.
 
 ## Files for the datasheet
 
