@@ -387,9 +387,10 @@ Met while building the benches:
   uses an 8 pF MIM.
 - A fast-acquire path that ended with the AGC's own power-up hold (0.5 us after IDLE comes
   down) left OUTREF 30 to 40 mV off OUT's mean, because OUT itself keeps rising by 80 mV for
-  about 2.5 us after that at tt (the bias's IB_GAIN settles with a time constant near 1 us, and
-  the gain stage's current source follows it through its 0.3 MHz filter) and by 60 mV until
-  about 6 us at ss_cold. The old 0.21 us OUTREF hid that drift. The path now lasts about 2.6 us
+  about 2.5 us after that at tt and by 60 mV until about 6 us at ss_cold. At tt the level of
+  IB_GAIN drifts by 70 mV over the same time, with a time constant near 1 us, and the gain
+  stage's current source follows it through its 0.3 MHz filter; why IB_GAIN drifts that long
+  after the bias's current has settled (row startup) has not been looked into. The old 0.21 us OUTREF hid that drift. The path now lasts about 2.6 us
   more, on its own timer, and OUTREF still lags OUT by up to 9 mV while OUT settles.
 - The acquisition script first compared OUTREF with OUT's mean over a period centred on the
   moment up to the very end of a segment, where that period takes in the next segment, and
