@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout tmseq tmseq-sim tmseq-reset layout-picture crossings test-read-300 onset-300 model-sweep channel overload stimulus pad-cap plots results tmseq-flow tmseq-picture clean
+.PHONY: all test unit signoff layout tmseq tmseq-sim tmseq-reset layout-picture crossings test-read-300 onset-300 model-sweep thd-range sort-read channel overload stimulus pad-cap plots results tmseq-flow tmseq-picture clean
 
 all: test
 
@@ -56,6 +56,19 @@ model-sweep: layout
 	  bash -c 'status=0; for corner in tt ss_hot ss_cold ff_cold; do \
 	    MODEL_STATES=sweep $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 \
 	      --out build/model_sweep/$$corner || status=1; done; exit $$status'
+
+# THD over the AGC range (runs/thd_range.toml), recorded in runs/thd_range.md; two
+# simulations at once at most, because each is a 3 us transient of the whole channel
+RANGE_JOBS ?= 2
+thd-range: layout
+	mkdir -p build/thd_range
+	bash scripts/record.sh runs/thd_range.md "make thd-range" --attach build/thd_range/points.md \
+	  --attach build/thd_range/spec/table.md -- \
+	  bash -c 'status=0; $(SIGNOFF) run runs/thd_range.toml -j $(RANGE_JOBS) --out build/thd_range -v || status=1; \
+	    $(PYTHON) scripts/range_table.py build/thd_range/spec/values.csv --param amp \
+	      --column thd_range --column vctl --column out_swing --column tia_swing --column error --column regulated \
+	      --aim "thd_range<=5" --aim "thd_2m_aim<=3" --aim "regulated>=1" > build/thd_range/points.md || status=1; \
+	    cat build/thd_range/points.md; exit $$status'
 
 # the core's layout, drawn by a klayout.db script
 layout:

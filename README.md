@@ -162,17 +162,21 @@ make results
 make plots
 ```
 
-Four longer runs stay outside CI and write their verdicts, failures too, to `runs/`. `make
+Six longer runs stay outside CI and write their verdicts, failures too, to `runs/`. `make
 crossings` runs the shortest benches at four crossings of supply, temperature and passives
 (`signoff/crossings.toml`, which CI also runs), `make test-read-300` and `make onset-300` run
 the test read and the AGC onset with 300 mismatch samples at every corner, and `make model-sweep`
-runs the channel model (`doc/model.md`) over 48 AGC states at every corner:
+runs the channel model (`doc/model.md`) over 48 AGC states at every corner. `make thd-range`
+runs the AGC acquisition of `benches/agc_range.sp` from 100 uA to 2 mA pp at the four corners and
+the four crossings (`runs/thd_range.toml`, two simulations at once, about 1.5 hours) and records
+the THD, final VCTL, swing and regulation of every point in `runs/thd_range.md`.
 
 ```
 make crossings
 make test-read-300
 make onset-300
 make model-sweep
+make thd-range
 ```
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). Only a
