@@ -58,7 +58,7 @@ model-sweep: layout
 	      --out build/model_sweep/$$corner || status=1; done; exit $$status'
 
 # THD over the AGC range (runs/thd_range.toml), recorded in runs/thd_range.md; two
-# simulations at once at most, because each is a 3 us transient of the whole channel
+# simulations at once at most, because each is a 2 us transient of the whole channel
 RANGE_JOBS ?= 2
 thd-range: layout
 	mkdir -p build/thd_range

@@ -16,19 +16,22 @@ vhold hold_drive 0 0
 rhold hold_drive agc_hold 1k
 
 .control
+* 2 us rather than the agc bench's 3 us, for the time of the range run: the AGC settles within
+* 0.6 us of the light at every corner, and settle.py refuses a point whose VCTL is not within 2%
+* of its final value 200 ns before the end (regulated = 0)
 set wr_singlescale
 set wr_vecnames
-tran 20p 3u 0 50p
+tran 20p 2u 0 50p
 wrdata vctl.txt v(xdut.xchannel.vctl) v(xdut.xchannel.det) v(xdut.xchannel.ref)
 wrdata out.txt v(out)
 * the final window is settle.py's: the last 200 ns
-meas tran vctl_final avg v(xdut.xchannel.vctl) from=2.8u to=3u
-meas tran out_swing pp v(out) from=2.8u to=3u
-meas tran tia_swing pp v(xdut.xchannel.tia_out) from=2.8u to=3u
+meas tran vctl_final avg v(xdut.xchannel.vctl) from=1.8u to=2u
+meas tran out_swing pp v(out) from=1.8u to=2u
+meas tran tia_swing pp v(xdut.xchannel.tia_out) from=1.8u to=2u
 let error = v(xdut.xchannel.det) - v(xdut.xchannel.ref)
-meas tran error_final avg error from=2.8u to=3u
+meas tran error_final avg error from=1.8u to=2u
 let margin = v(vdd) - v(in)
-meas tran in_margin min margin from=0 to=3u
+meas tran in_margin min margin from=0 to=2u
 let vctl_mv = vctl_final * 1000
 let out_pp_mv = out_swing * 1000
 let tia_pp_mv = tia_swing * 1000
