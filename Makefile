@@ -57,18 +57,32 @@ model-sweep: layout
 	    MODEL_STATES=sweep $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 \
 	      --out build/model_sweep/$$corner || status=1; done; exit $$status'
 
-# THD over the AGC range (runs/thd_range.toml), recorded in runs/thd_range.md; two
-# simulations at once at most, because each is a 2 us transient of the whole channel
-RANGE_JOBS ?= 2
+# the two runs below keep to two simulations at once
+RUN_JOBS ?= 2
+
+# THD over the AGC range (runs/thd_range.toml), recorded in runs/thd_range.md
 thd-range: layout
 	mkdir -p build/thd_range
 	bash scripts/record.sh runs/thd_range.md "make thd-range" --attach build/thd_range/points.md \
 	  --attach build/thd_range/spec/table.md -- \
-	  bash -c 'status=0; $(SIGNOFF) run runs/thd_range.toml -j $(RANGE_JOBS) --out build/thd_range -v || status=1; \
+	  bash -c 'status=0; $(SIGNOFF) run runs/thd_range.toml -j $(RUN_JOBS) --out build/thd_range -v || status=1; \
 	    $(PYTHON) scripts/range_table.py build/thd_range/spec/values.csv --param amp \
 	      --column thd_range --column vctl --column out_swing --column tia_swing --column error --column regulated \
 	      --aim "thd_range<=5" --aim "thd_2m_aim<=3" --aim "regulated>=1" > build/thd_range/points.md || status=1; \
 	    cat build/thd_range/points.md; exit $$status'
+
+# the test read at sort conditions (runs/sort_read.toml), recorded in runs/sort_read.md, and
+# the datasheet's sort limits derived from that record
+sort-read: layout
+	mkdir -p build/sort_read
+	status=0; \
+	bash scripts/record.sh runs/sort_read.md "make sort-read" --attach build/sort_read/stats.md \
+	  --attach build/sort_read/spec/table.md --attach build/sort_read/spec/values.csv -- \
+	  bash -c 'status=0; $(SIGNOFF) run runs/sort_read.toml -j $(RUN_JOBS) --out build/sort_read -v || status=1; \
+	    $(PYTHON) scripts/sort_limits.py build/sort_read/spec/values.csv --stats > build/sort_read/stats.md || status=1; \
+	    exit $$status' || status=1; \
+	$(PYTHON) scripts/sort_limits.py runs/sort_read.md --datasheet doc/datasheet.md || status=1; \
+	exit $$status
 
 # the core's layout, drawn by a klayout.db script
 layout:

@@ -37,8 +37,10 @@ op
 let level = v(tout_pad)
 let control = v(xdut.xchannel.vctl)
 let drive = v(vdd_source)
+let pin = v(itest_pad)
 set tout_before = "$&level"
 set vctl_before = "$&control"
+set itest_before = "$&pin"
 alter vinj dc = $&drive
 
 * read again with 10 uA stepped into IN
@@ -54,5 +56,15 @@ let vctl_shift_mv = abs(vctl_during - vctl_before) * 1000
 print zt_test_ohm
 print err_pct
 print vctl_shift_mv
+* the tester's own readings at sort: V0 and V1 at TOUT, and the ITEST pin with 100 uA forced
+* before and while the injector steps
+let v0_v = tout_before
+let v1_v = tout_during
+let itest_v = $itest_before
+let itest_inj_v = v(itest_pad)
+print v0_v
+print v1_v
+print itest_v
+print itest_inj_v
 .endc
 .end
