@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/preamp.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all test unit signoff layout tmseq tmseq-sim tmseq-reset layout-picture crossings test-read-300 onset-300 model-sweep outref-acq channel overload stimulus pad-cap plots results tmseq-flow tmseq-picture clean
+.PHONY: all test unit signoff layout tmseq tmseq-sim tmseq-reset layout-picture crossings test-read-300 onset-300 model-sweep thd-range sort-read outref-acq channel overload stimulus pad-cap plots results tmseq-flow tmseq-picture clean
 
 all: test
 
@@ -70,6 +70,33 @@ outref-acq: layout
 	    status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	    cat build/outref_acq/tt.log build/outref_acq/ss_hot.log build/outref_acq/ss_cold.log \
 	      build/outref_acq/ff_cold.log; exit $$status'
+
+# the two runs below keep to two simulations at once
+RUN_JOBS ?= 2
+
+# THD over the AGC range (runs/thd_range.toml), recorded in runs/thd_range.md
+thd-range: layout
+	mkdir -p build/thd_range
+	bash scripts/record.sh runs/thd_range.md "make thd-range" --attach build/thd_range/points.md \
+	  --attach build/thd_range/spec/table.md -- \
+	  bash -c 'status=0; $(SIGNOFF) run runs/thd_range.toml -j $(RUN_JOBS) --out build/thd_range -v || status=1; \
+	    $(PYTHON) scripts/range_table.py build/thd_range/spec/values.csv --param amp \
+	      --column thd_range --column vctl --column out_swing --column tia_swing --column error --column regulated \
+	      --aim "thd_range<=5" --aim "thd_2m_aim<=3" --aim "regulated>=1" > build/thd_range/points.md || status=1; \
+	    cat build/thd_range/points.md; exit $$status'
+
+# the test read at sort conditions (runs/sort_read.toml), recorded in runs/sort_read.md, and
+# the datasheet's sort limits derived from that record
+sort-read: layout
+	mkdir -p build/sort_read
+	status=0; \
+	bash scripts/record.sh runs/sort_read.md "make sort-read" --attach build/sort_read/stats.md \
+	  --attach build/sort_read/spec/table.md --attach build/sort_read/spec/values.csv -- \
+	  bash -c 'status=0; $(SIGNOFF) run runs/sort_read.toml -j $(RUN_JOBS) --out build/sort_read -v || status=1; \
+	    $(PYTHON) scripts/sort_limits.py build/sort_read/spec/values.csv --stats > build/sort_read/stats.md || status=1; \
+	    exit $$status' || status=1; \
+	$(PYTHON) scripts/sort_limits.py runs/sort_read.md --datasheet doc/datasheet.md || status=1; \
+	exit $$status
 
 # the core's layout, drawn by a klayout.db script
 layout:
