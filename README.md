@@ -168,7 +168,7 @@ crossings` runs the shortest benches at four crossings of supply, temperature an
 the test read and the AGC onset with 300 mismatch samples at every corner, and `make model-sweep`
 runs the channel model (`doc/model.md`) over 48 AGC states at every corner. `make thd-range`
 runs the AGC acquisition of `benches/agc_range.sp` from 100 uA to 2 mA pp at the four corners and
-the four crossings (`runs/thd_range.toml`, two simulations at once, about 1.5 hours) and records
+the four crossings (`runs/thd_range.toml`, two simulations at once, about 20 minutes) and records
 the THD, final VCTL, swing and regulation of every point in `runs/thd_range.md`. `make sort-read`
 runs the test read at sort conditions (27 C, 1.8 V) at every process with the passives low and
 high, 30 mismatch samples each (`runs/sort_read.toml`), records V0, V1, ITEST and the read's error

@@ -246,7 +246,8 @@ Guard bands:
 
 - The THD at OUT with the AGC settled on 2 mA pp at 100 MHz is 1.8% at worst over the corners,
   but 4.0% at the crossing ff, 85 C, 1.71 V with passives low, within the specification's 5% and
-  above the 3% aimed for.
+  above the 3% aimed for. Between 100 uA and 1 mA pp the THD is 10 to 49% (`runs/thd_range.md`),
+  because the AGC's native shunts sit near threshold and clip the low excursions.
 - The least phase margin of the TIA loop over the AGC range is 47.6 degrees, at ss_hot.
 - Only the TIA core and the sequencer are drawn. The detector, integrator, bias and buffer are
   simulated from their schematics, and the wiring between the core and them is not estimated.

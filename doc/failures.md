@@ -369,3 +369,42 @@ testseq_agc_free and testseq_idle. Both are in mV and are that small, so the ben
 about the AGC's regulation, and the bench now also turns on 200 uA of DC light 0.42 us after
 TEST_EN falls. Row testseq_agc_free holds the rise of VCTL
 (525 mV at tt, at least 100 mV), and row testseq_agc_settled its drift once settled.
+
+## Sort window for V0 without a run behind it
+The datasheet's sort limits held V0 within 1.15 to 1.50 V, Z_t within 3430 to 5200 Ohm and ITEST
+within 0.5 to 1.4 V, from single corner runs and not from a run at sort conditions. `make
+sort-read` runs the test read at 27 C and 1.8 V over tt, ss, ff, sf and fs with the passives low
+and high, 30 mismatch samples each. Against the old window 89 of its 330 samples failed V0: every
+sample of ff and of fs with passives high (1.058 to 1.148 V) and most of ff with passives low
+(1.121 to 1.156 V). V0 is the input device's Vgs (TIA_OUT in the dark) plus the PMOS follower's,
+both lower with fast NMOS and with high resistors, which cut the beta multiplier's bias: the
+spread of good dies, not a fault. The greatest read, 5130 Ohm at sf with passives high, also sat within 1.4% of
+the old upper Z_t limit, inside a tester's error. The limits are now derived from the record by
+`scripts/sort_limits.py`, with the guard bands stated beside them in the datasheet.
+
+The first run of the record held 30 samples at tt only: `signoff` runs a row's samples at the
+typical corner unless the row lists its corners. The rows now list all eleven, and the script
+refuses a record whose sampled rows lack a corner of the nominal row.
+
+## The range run crawled through the dark at ss, 85 C
+`benches/agc_range.sp` first copied the agc bench: 0.2 us of dark before the light, 3 us in all,
+steps of at most 50 ps. At tt a point took under a minute, but at ss, 85 C (ss_hot) a point took
+23 minutes: in the 0.2 us of dark, where no node moves by more than a nanovolt, ngspice stepped at
+0.2 to 6.4 ps (72,000 steps), and once the light was on it stepped at its largest step. The light
+now turns on at 20 ns, the run is 1.6 us and the largest step 100 ps, which brings the ss_hot
+points to 2.5 minutes. The THD moved by at most 0.02% (of 1.4 to 40%) at the six tt points
+against 2 us and 50 ps, and by 0.001% at ss_hot, 100 and 200 uA pp, against the light at 0.2 us.
+The agc bench of the sign-off keeps its 0.2 us of dark, and so its slow start at ss_hot.
+
+## THD in the middle of the AGC range
+`make thd-range` (`runs/thd_range.md`) runs the AGC acquisition from 100 uA to 2 mA pp at the
+four corners and the four crossings. At 2 mA pp it agrees with row agc_thd (1.40% at tt, 3.99% at
+ff, 85 C, 1.71 V with passives low, against the 3% aimed for), but every point from 100 uA to
+1 mA pp misses the 5% aimed for: 13 to 32% at 100 uA, 31 to 49% at 200 and 300 uA (49% at ss_cold,
+300 uA), 29 to 42% at 500 uA and 10 to 23% at 1 mA pp. VCTL then sits between 0.23 and 0.84 V,
+where the native shunts are near threshold and clip the low excursions (finding E3 of the review).
+The loop regulates everywhere but one point: OUT's swing is held at 220 to 313 mV pp at every
+amplitude (0.28 V within 25%, the agc bench's target), and DET - REF averages within 2.5 mV. At
+ff, 85 C, 1.71 V with passives low and 100 uA pp, VCTL stops at 0.230 V from 0.6 us on with DET
+7.7 mV above REF on average, so the integrator holds a standing error there rather than settling
+slowly, and settle.py reports that the loop does not regulate.
