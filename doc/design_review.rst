@@ -219,3 +219,57 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        replica's resistor), which leaves at least 53 mV of Vds - Vdsat up to 1 mA of mean light
        at every corner and crossing. States past 1 mA are printed, not held.
      - ``loop`` (row input_headroom, figure vds_margin_past_mv recorded).
+   * - E5
+     - medium
+     - The datasheet's V0 window (1.15 to 1.50 V) had no run behind it. At 27 C and 1.8 V, fast
+       dies read V0 down to 1.06 V and would have failed sort.
+     - The test read runs at sort conditions over every process with the passives low and high,
+       30 samples each, and every sort limit in the datasheet is derived from that record by
+       ``scripts/sort_limits.py``, with its guard bands stated.
+     - ``make sort-read`` (``runs/sort_read.md``, its rows hold the derived limits);
+       ``tests/test_sort_limits.py``.
+   * - E6
+     - medium
+     - 72 identical digits inside PRBS7 at 20 uA pp took 31 to 37% of the slicing margin,
+       because OUTREF followed OUT with 0.21 us.
+     - OUTREF is its own cell: 850 kOhm on 2.1 pF (1.8 us at tt), with a switched 100 kOhm path
+       that puts it on OUT while the channel powers up. At 2 mA pp the loss is the AGC's (VCTL
+       moves over the run), which is not mended.
+     - ``cid`` (row cid) at every corner; ``eye_li_ovl`` (row cid_overload, pending);
+       ``make outref-acq`` (``runs/outref_acq.md``).
+   * - P1
+     - high
+     - At 2 mA of DC light the input device carries the idle current, the light and the load
+       shunt's current, and no load-shunt design alone keeps it saturated.
+     - Budgeted at that sum and held to 1 mA of mean light, with VCAS raised (E4). The load shunt
+       is judged as the follower it is, by the THD and the eyes.
+     - ``loop`` (row input_headroom); ``make thd-range``; rows li_eye_100u to li_eye_1m.
+   * - P2
+     - high
+     - Holding the crossover within 1.5 times idle contradicts the two-pole technique, since the
+       crossover rises as the square root of R_F over R_F,eff.
+     - The budget holds the low-frequency loop gain at or under idle instead, with the margin
+       searched over the range. The ratio is not met (E1).
+     - ``loop`` (rows pm and loop_gain_ratio).
+   * - P3
+     - high
+     - With a longer OUTREF time constant the planted tenfold OUTREF resistor slip barely moves
+       the sensitivity, so the fault escapes.
+     - The model computes the 72-digit margin from its fitted OUTREF pole, row model_cid holds
+       it, and the fault is aimed at that row.
+     - ``model`` (row model_cid); ``tests/faults/outref_resistor_length.patch``.
+   * - P4
+     - medium
+     - A 1.5 us OUTREF needs about 11 us to acquire after power-up and 4.5 us after each change
+       of the AGC's state, which would push the eye benches over CI's time.
+     - A fast-acquire path during power-up. The eye benches hold OUTREF on OUT's mean over the
+       last pattern period before the eye is read (a bench aid), and the mid-range eyes run at
+       the two corners where they are least open. Each new bench states its CPU time.
+     - ``make outref-acq``; CI wall time printed by ``.ci/run``.
+   * - P5
+     - medium
+     - Kind models checks no DRC, LVS or LEF, so a drawn channel listed there would have its
+       assembly unchecked.
+     - Not built yet. Only the core is drawn, and its own analog configuration checks it. The
+       channel's layout and its own analog configuration are the next work.
+     - ``signoff/tia_core.toml``.
