@@ -56,45 +56,56 @@ Figures from `signoff run signoff/preamp.toml -j 8`. Typical is the mean at tt; 
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| mid-band transimpedance (\|Z_t\| at 10 MHz) at the buffer output, AGC idle | 71.32 | 72.8 | 74.07 | dBohm | extracted core |
-| -3 dB bandwidth, AGC idle | 590.8 | 650.4 | 667.5 | MHz | extracted core |
-| output noise from .noise, integrated 1 to 450 MHz, divided by the mid-band transimpedance | 59.3 | 71.59 | 76.53 | nA rms | extracted core |
-| 2 mA pp, 100 MHz input from idle: control voltage within 2% of its final value | 0.2818 | 0.3141 | 0.5221 | us | extracted core |
-| 2 mA pp, 100 MHz input from idle: control voltage overshoot | 0.04141 | 0.6131 | 2.597 | % | extracted core |
-| THD at the buffer output once the AGC has settled on 2 mA pp at 100 MHz | 0.8251 | 1.386 | 1.836 | % | extracted core |
-| transimpedance read through test mode (100 uA forced, 10:1 assumed) against the AC mid-band value (10 MHz) of the same run, untrimmed; mean and 3 sigma | -1.774 | 0.5225 | 3.008 | % | extracted core |
-| AGC control voltage shift while test mode injects: the AGC stays idle | 0.04895 | 0.3921 | 0.5424 | mV | extracted core |
-| TIA loop phase margin, least over the whole AGC control range | 47.6 | 51.94 | 56.78 | deg | extracted core |
-| supply power from a transient, test mode off | 6.988 | 6.988 | 6.988 | mW | extracted core |
-| whole channel from supply ramp, 622 Mbit/s PRBS7 at 20 uA pp: vertical eye opening at the buffer output | 69.03 | 82.73 | 92.75 | mV | extracted core |
-| whole channel, 622 Mbit/s PRBS7 at 2 mA pp after AGC acquisition: eye opening over output swing | 91.99 | 91.99 | 91.99 | % | extracted core |
+| mid-band transimpedance (\|Z_t\| at 10 MHz) at the buffer output, AGC idle | 71.34 | 72.83 | 74.09 | dBohm | extracted core |
+| -3 dB bandwidth, AGC idle | 591.8 | 665 | 694.4 | MHz | extracted core |
+| output noise from .noise, integrated 1 to 450 MHz, divided by the mid-band transimpedance | 60.16 | 72.33 | 77.66 | nA rms | extracted core |
+| 2 mA pp, 100 MHz input from idle: control voltage within 2% of its final value | 0.2999 | 0.3085 | 0.5347 | us | extracted core |
+| 2 mA pp, 100 MHz input from idle: control voltage overshoot | 0.04172 | 0.7387 | 3.591 | % | extracted core |
+| THD at the buffer output once the AGC has settled on 2 mA pp at 100 MHz | 0.7539 | 0.9204 | 1.146 | % | extracted core |
+| transimpedance read through test mode (100 uA forced, 10:1 assumed) against the AC mid-band value (10 MHz) of the same run, untrimmed; mean and 3 sigma | -1.874 | 0.4004 | 2.871 | % | extracted core |
+| AGC control voltage shift while test mode injects: the AGC stays idle | 0.05119 | 0.3963 | 0.5467 | mV | extracted core |
+| TIA loop phase margin, least over the whole AGC control range | 45.56 | 47.75 | 52.8 | deg | extracted core |
+| supply power from a transient, test mode off | 7.01 | 7.01 | 7.01 | mW | extracted core |
+| whole channel from supply ramp, 622 Mbit/s PRBS7 at 20 uA pp: vertical eye opening at the buffer output | 68.44 | 83.26 | 93.11 | mV | extracted core |
+| whole channel, 622 Mbit/s PRBS7 at 2 mA pp after AGC acquisition: eye opening over output swing | 92.62 | 92.62 | 92.62 | % | extracted core |
 | bias start-up from supply ramps of 1 us and 100 us: worst time from the end of the ramp to the bias current within 2% of final | 0.1904 | 0.1904 | 1.988 | us | extracted core |
-| model bandwidth against the transistors' bandwidth | 1.585 | 1.585 | 1.585 | % | model, fed from the extracted core |
-| optical dynamic range, overload over sensitivity at Q = 6, from the model | 33.54 | 35.13 | 36.03 | dB | model, fed from the extracted core |
+| model bandwidth against the transistors' bandwidth | 1.581 | 1.581 | 1.581 | % | model, fed from the extracted core |
+| optical dynamic range, overload over sensitivity at Q = 6, from the model | 33.33 | 35.31 | 37.12 | dB | model, fed from the extracted core |
 | self-checking bench of the test-mode sequencer around the channel's model | 0 | 0 | 0 | count | RTL, Icarus |
 | outputs unknown after reset | 0 | 0 | 0 | count | RTL and gate netlist, Icarus |
 | worst setup and hold slack at slow and fast corners | 0.2399 | 0.2399 | 0.2399 | ns | routed layout, OpenROAD |
 | routing and DRC violations after the stock flow | 0 | 0 | 0 | count | routed layout, OpenROAD |
-| 2 mA pp, 100 MHz input: final VCTL below the ceiling that the integrator reaches with 0.1 V of error | 536.7 | 776.2 | 984.9 | mV | extracted core |
-| 2 mA pp, 100 MHz input from idle: VDD less the highest V(IN) while the AGC acquires, so the photodiode stays reverse biased and the ESD diodes stay off | 282.7 | 483.7 | 678.8 | mV | extracted core |
-| DC photocurrent at which DET falls to REF with the AGC held: 1.5 times the 20 uA pp of row func | 39.92 | 47.65 | 58.62 | uA | extracted core |
-| DC photocurrent at which the gain to OUT at full gain has fallen by 10%, less the AGC onset | 24.46 | 35.88 | 55.85 | uA | extracted core |
-| 1 us supply ramp, no light: VCTL at 3.9 to 4 us (before the eye window of row func) above its level at 7.8 to 8 us | 0.3914 | 1.543 | 4.366 | mV | extracted core |
-| no light, AGC free, 8 us after a 1 us supply ramp: VCTL at rest near its floor, which holds the native shunts off (their sources sit at 0.7 to 0.9 V) | 12.63 | 26.08 | 48.23 | mV | extracted core |
-| optical sensitivity at BER 1e-9 (Q = 6) over a 2^23-1 PRBS, from the model: no worse than the -29 dBm measured on the 622 Mbit/s preamplifier of Chen 2006, section 5.5 | -32.46 | -31.56 | -31.42 | dBm | model, fed from the extracted core |
-| PRBS7 at 20 uA pp from the mean photocurrent: eye at the limiting amplifier's differential output, opening about zero | 69.04 | 96.53 | 143.2 | mV | extracted core |
-| PRBS7 at 2 mA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero | 289.9 | 297.3 | 385.6 | mV | extracted core |
-| TEST_EN raised, TCK at 10 MHz: transimpedance from TOUT before INJ_EN and as TRDY rises, against the AC mid-band value (10 MHz) of the same run | 0.5586 | 0.5586 | 0.5586 | % | extracted core |
-| TEST_EN rising to AGC_HOLD rising, TEST_EN 30 ns before a TCK edge: the second edge | 1.305 | 1.305 | 1.305 | TCK periods | extracted core |
+| largest low-frequency (1 MHz) TIA loop gain over 27 DC-light states from idle to 3 mA, over its idle value: the stage's gain falls as the effective feedback resistance falls | 2.788 | 3.182 | 4.086 | x idle | extracted core |
+| input device's Vds less its Vdsat at every DC-light state from idle to 1 mA, the mean of the 2 mA pp overload | 71.3 | 136.4 | 185.6 | mV | extracted core |
+| 2 mA pp, 100 MHz input: final VCTL below the ceiling that the integrator reaches with 0.1 V of error | 512.1 | 761.8 | 981 | mV | extracted core |
+| 2 mA pp, 100 MHz input from idle: VDD less the highest V(IN) while the AGC acquires, so the photodiode stays reverse biased and the ESD diodes stay off | 309.5 | 511.8 | 708 | mV | extracted core |
+| DC photocurrent at which DET falls to REF with the AGC held: 1.5 times the 20 uA pp of row func | 39.73 | 47.22 | 58.21 | uA | extracted core |
+| DC photocurrent at which the gain to OUT at full gain has fallen by 10%, less the AGC onset | 23.72 | 34.85 | 55.73 | uA | extracted core |
+| 1 us supply ramp, no light: VCTL at 3.9 to 4 us (before the eye window of row func) above its level at 7.8 to 8 us | 0.3915 | 1.509 | 4.254 | mV | extracted core |
+| no light, AGC free, 8 us after a 1 us supply ramp: VCTL at rest near its floor, which holds the native shunts off (their sources sit at 0.7 to 0.9 V) | 12.65 | 26.21 | 47.67 | mV | extracted core |
+| optical sensitivity at BER 1e-9 (Q = 6) over a 2^23-1 PRBS, from the model: no worse than the -29 dBm measured on the 622 Mbit/s preamplifier of Chen 2006, section 5.5 | -32.59 | -31.73 | -31.55 | dBm | model, fed from the extracted core |
+| from the model at AGC idle with its fitted OUTREF pole: slicing margin at the end of 72 ones then 72 zeros inside PRBS7, against the margin without them (the tolerance to 72 consecutive identical digits of SONET and SDH receivers at 622 Mbit/s) | 92.02 | 93.76 | 95.61 | % | model, fed from the extracted core |
+| PRBS7 at 20 uA pp from the mean photocurrent: eye at the limiting amplifier's differential output, opening about zero | 82.83 | 100.8 | 150.4 | mV | extracted core |
+| PRBS7 at 2 mA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero | 303.8 | 308.5 | 403.8 | mV | extracted core |
+| PRBS7 at 20 uA pp with 72 ones then 72 zeros inserted: centred margin at the limiting amplifier's differential output over the run and the period after it, against the margin over the two periods before it, at the phase that opens that one most | 94.95 | 95.07 | 96.51 | % | extracted core |
+| as row cid at 2 mA pp once the AGC has settled, where the peak detector droops over the zeros and VCTL sags | 73.96 | 80.3 | 87.76 | % | extracted core |
+| PRBS7 at 100 uA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 272.9 |  | 353.5 | mV | extracted core |
+| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.9081 |  | 0.9147 | UI | extracted core |
+| PRBS7 at 300 uA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 275.2 |  | 347.2 | mV | extracted core |
+| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.8879 |  | 0.9105 | UI | extracted core |
+| PRBS7 at 1 mA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 284.8 |  | 361.7 | mV | extracted core |
+| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.9476 |  | 0.9741 | UI | extracted core |
+| TEST_EN raised, TCK at 10 MHz: transimpedance from TOUT before INJ_EN and as TRDY rises, against the AC mid-band value (10 MHz) of the same run | 0.4269 | 0.4269 | 0.4269 | % | extracted core |
+| TEST_EN rising to AGC_HOLD rising, TEST_EN 30 ns before a TCK edge: the second edge | 1.306 | 1.306 | 1.306 | TCK periods | extracted core |
 | AGC_HOLD rising to INJ_EN rising: 16 periods | 16 | 16 | 16 | TCK periods | extracted core |
 | INJ_EN rising to TRDY rising: 16 periods | 16 | 16 | 16 | TCK periods | extracted core |
-| TOUT as TRDY rises against TOUT 0.6 us later, as a share of the step: the read is settled when TRDY says so | 0.0683 | 0.0683 | 0.0683 | % | extracted core |
-| VCTL as TRDY rises against VCTL before INJ_EN: the sequencer holds the AGC through the read | 0.3921 | 0.3921 | 0.3921 | mV | extracted core |
-| TEST_EN falling, 30 ns after a TCK edge, to the last of AGC_HOLD, INJ_EN and TRDY falling: before the next edge | 0.91 | 0.91 | 0.91 | ns | extracted core |
-| no light: VCTL 0.2 to 0.4 us after TEST_EN falls against VCTL before TEST_EN rose; the hold pulls VCTL about 25 mV down, and the freed AGC brings it back | 0.00561 | 0.00561 | 0.00561 | mV | extracted core |
-| 200 uA of DC light from 0.42 us after TEST_EN falls: VCTL 2.4 us later above its level in the dark; the freed AGC regulates, and a held one would not move | 524.7 | 524.7 | 524.7 | mV | extracted core |
-| VCTL 1.9 us after the light turns on against VCTL 0.5 us later: the freed AGC settles within the 2 us of row agc_settle | 0.0021 | 0.0021 | 0.0021 | mV | extracted core |
-| highest level of AGC_HOLD, INJ_EN and TRDY from the supply passing 1.71 V until TEST_EN rises, TCK running | 0.04762 | 0.04762 | 0.04762 | mV | extracted core |
+| TOUT as TRDY rises against TOUT 0.6 us later, as a share of the step: the read is settled when TRDY says so | 0.07268 | 0.07268 | 0.07268 | % | extracted core |
+| VCTL as TRDY rises against VCTL before INJ_EN: the sequencer holds the AGC through the read | 0.3964 | 0.3964 | 0.3964 | mV | extracted core |
+| TEST_EN falling, 30 ns after a TCK edge, to the last of AGC_HOLD, INJ_EN and TRDY falling: before the next edge | 0.9 | 0.9 | 0.9 | ns | extracted core |
+| no light: VCTL 0.2 to 0.4 us after TEST_EN falls against VCTL before TEST_EN rose; the hold pulls VCTL about 25 mV down, and the freed AGC brings it back | 0.00624 | 0.00624 | 0.00624 | mV | extracted core |
+| 200 uA of DC light from 0.42 us after TEST_EN falls: VCTL 2.4 us later above its level in the dark; the freed AGC regulates, and a held one would not move | 521.5 | 521.5 | 521.5 | mV | extracted core |
+| VCTL 1.9 us after the light turns on against VCTL 0.5 us later: the freed AGC settles within the 2 us of row agc_settle | 0.002 | 0.002 | 0.002 | mV | extracted core |
+| highest level of AGC_HOLD, INJ_EN and TRDY from the supply passing 1.71 V until TEST_EN rises, TCK running | 0.04062 | 0.04062 | 0.04062 | mV | extracted core |
 <!-- end characteristics -->
 
 The power row does not count the limiting amplifier's own supply or the tester's 100 uA.
@@ -280,8 +291,8 @@ Derived from `runs/sort_read.md` (11 corners at 27 C and 1.8 V: tt, tt_rlow, tt_
 
 | Quantity | Lower limit | Upper limit |
 |---|---|---|
-| Z_t = (V0 - V1) / 10 uA | 3460 Ohm | 5310 Ohm |
-| V0 (TOUT, AGC held, no step) | 1.04 V | 1.44 V |
+| Z_t = (V0 - V1) / 10 uA | 3450 Ohm | 5320 Ohm |
+| V0 (TOUT, AGC held, no step) | 1.04 V | 1.43 V |
 | ITEST with 100 uA forced | 0.91 V | 1.16 V |
 | TRDY after step 4 | high | |
 
@@ -289,10 +300,10 @@ Guard bands:
 
 - Mismatch beyond the record: at each corner the recorded least and greatest value are widened to the mean plus or minus 4 sigma where that lies further out (30 samples reach about 2 sigma).
 - Tester: a voltmeter within 2 mV on a single reading (V0, ITEST), within 0.5% on the difference V0 - V1 of two readings on one range, and a forced current within 1%, so Z_t is read within 1.5%. The tester's supply is taken as exactly 1.8 V.
-- V0 and ITEST: the widened spread over the corners (1.047 to 1.428 V and 0.914 to 1.158 V), widened by the voltmeter's 2 mV and rounded out to 10 mV.
-- Z_t lower limit: 70 dBOhm (3162 Ohm) divided by the least ratio of a nominal die's transimpedance at an operating extreme to its own at sort (0.9625, at ss_rlow temp=-40 vdd=1.71: 3561 against 3700 Ohm), then raised by the greatest read error (+3.56%) and the tester's 1.5%, rounded up to 10 Ohm. A die read at the limit then holds 70 dBOhm everywhere.
-- Z_t upper limit, a screen for gross faults: the greatest widened read (5227 Ohm) raised by the tester's 1.5%, rounded up to 10 Ohm.
-- Yield: the least widened read of a simulated die (3570 Ohm, 3517 Ohm with the tester's error) lies above the lower limit.
+- V0 and ITEST: the widened spread over the corners (1.043 to 1.423 V and 0.914 to 1.158 V), widened by the voltmeter's 2 mV and rounded out to 10 mV.
+- Z_t lower limit: 70 dBOhm (3162 Ohm) divided by the least ratio of a nominal die's transimpedance at an operating extreme to its own at sort (0.9634, at ss_rlow temp=-40 vdd=1.71: 3579 against 3715 Ohm), then raised by the greatest read error (+3.41%) and the tester's 1.5%, rounded up to 10 Ohm. A die read at the limit then holds 70 dBOhm everywhere.
+- Z_t upper limit, a screen for gross faults: the greatest widened read (5235 Ohm) raised by the tester's 1.5%, rounded up to 10 Ohm.
+- Yield: the least widened read of a simulated die (3583 Ohm, 3529 Ohm with the tester's error) lies above the lower limit.
 <!-- end sort limits -->
 
 ### What a failing die looks like
@@ -308,15 +319,22 @@ Guard bands:
 
 ## Known limits of this version
 
-- The THD at OUT with the AGC settled on 2 mA pp at 100 MHz is 1.8% at worst over the corners,
-  but 4.0% at the crossing ff, 85 C, 1.71 V with passives low, within the specification's 5% and
-  above the 3% aimed for. Between 100 uA and 1 mA pp the THD is 10 to 49% (`runs/thd_range.md`),
-  because the AGC's native shunts sit near threshold and clip the low excursions.
-- The least phase margin of the TIA loop over the AGC range is 47.6 degrees, at ss_hot.
-- Only the TIA core and the sequencer are drawn. The detector, integrator, bias and buffer are
-  simulated from their schematics, and the wiring between the core and them is not estimated.
-- The sort limits come from simulation. They must be checked against silicon before use.
-- 72 consecutive identical digits at 2 mA pp leave 73 to 87% of the slicing margin, under the 90%
+- Between 100 uA and 1 mA pp the THD at OUT is 11 to 49% over the corners and crossings
+  (`runs/thd_range.md`), because the AGC's native feedback shunt runs saturated and clips the low
+  excursions. The limiting amplifier's eye stays open (at least 273 mV and 0.89 UI). At 2 mA pp
+  the THD is 1.1% at worst over the corners and 1.9% at the crossing ff, 85 C, 1.71 V with
+  passives low. At that crossing and 100 uA pp the integrator keeps a standing error of 7.7 mV.
+- The least phase margin of the TIA loop over 27 AGC states from idle to 3 mA is 45.6 degrees, at
+  ss_hot, against the 50 degrees aimed for. The loop gain at 1 MHz rises to 2.8 to 4.1 times its
+  idle value in the middle of the AGC range (row `loop_gain_ratio`, open).
+- The input device keeps at least 50 mV of Vds over Vdsat up to 1 mA of mean light. Past about
+  1.5 mA of DC light it leaves saturation.
+- Only the TIA core and the sequencer are drawn. The detector, integrator, bias, buffer and the
+  OUTREF and TOUT passives are simulated from their schematics, and every net between blocks
+  carries an estimated wire load (`doc/layout.md`).
+- The sort limits come from simulation, with the tester's accuracy assumed. They must be checked
+  against silicon and the real tester before use.
+- 72 consecutive identical digits at 2 mA pp leave 74 to 88% of the slicing margin, under the 90%
   aimed for, because the AGC's control voltage moves over the run (row `cid_overload`, open).
 - OUTREF takes 4.5 to 6.1 us to come back within 10% of the margin after an overload ends, and
   5.2 to 7.6 us after power-up; a slicer that needs its full margin sooner will see errors.
