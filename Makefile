@@ -15,11 +15,16 @@ unit:
 	$(PYTHON) -m pytest -v tests
 
 # every configuration runs, and any can fail the target
+# The crossings run beside the main configuration, so that its short benches fill the cores
+# while the main one's long transients finish; its report is printed after the main one's.
 signoff: layout tmseq
+	mkdir -p build
 	status=0; \
 	$(SIGNOFF) run signoff/tia_core.toml -j $(JOBS) || status=1; \
+	$(SIGNOFF) run signoff/crossings.toml -j $(JOBS) > build/crossings.log 2>&1 & crossings=$$!; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=1; \
-	$(SIGNOFF) run signoff/crossings.toml -j $(JOBS) || status=1; \
+	wait $$crossings || status=1; \
+	cat build/crossings.log; \
 	exit $$status
 
 # crossings of supply, temperature and passives, recorded in runs/crossings.md

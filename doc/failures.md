@@ -427,7 +427,8 @@ move with the swing. Three attempts were run on the schematic at ss_hot unless n
    0.5 V above the native load shunt's, so the load shunt took the middle of the range alone.
    At 2 mA pp VCTL reached 1.57 to 1.59 V, at its ceiling, and the THD was 14 to 17%.
 
-None was kept. The shunts stay native with a fixed gate, the loop-gain ratio is printed as row
+The ratio R_L,eff^2 / R_F,eff over the range was not evaluated apart from these runs. None was
+kept. The shunts stay native with a fixed gate, the loop-gain ratio is printed as row
 loop_gain_ratio and stands in `signoff/pending` with its best figure, and the THD over the range
 is recorded by `make thd-range`. A shunt whose gate follows the midpoint by a replica of its own
 body effect, or a feedback shunt split into segments with their own series resistors, would be
