@@ -201,7 +201,7 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        TIA_OUT and 3 fF on VCTL take 1.8 degrees off the least margin.
      - Every net that crosses a block boundary carries its planned route at 0.1 fF/um of met2
        in ``cells/channel.sp`` (``doc/layout.md`` lists them, 25 fF on TIA_OUT and 14 fF on IN).
-     - Every bench of the channel; row pm holds 45.7 degrees at ss_hot with them in.
+     - Every bench of the channel; row pm holds 45.6 degrees at ss_hot with them in.
    * - E3
      - medium
      - In the middle of the AGC range the native shunts sit near threshold and clip the low
