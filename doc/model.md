@@ -95,33 +95,33 @@ noise, clock jitter, and mismatch.
 
 ## Figures
 
-From `signoff sim signoff/preamp.toml model --corner CORNER` at each corner, on the drawn core's
-extraction, with the 16 AGC states of the CI bench. Row `model_bw` is judged at tt alone, and
+From the model bench of the CI run of commit 22e1076 (`signoff run signoff/preamp.toml`), on the
+drawn core's extraction, with the 16 AGC states of the CI bench. Row `model_bw` is judged at tt alone, and
 row `dr_stretch` is a stretch row.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| A0 | 19.4 | 20.3 | 22.7 | 17.7 |
-| Output pole, second pole (MHz) | 963, 2060 | 748, 1792 | 748, 2365 | 1233, 3156 |
+| A0 | 20.5 | 21.2 | 23.4 | 18.4 |
+| Output pole, second pole (MHz) | 822, 2227 | 647, 1963 | 657, 2531 | 1084, 3191 |
 | R_F (kOhm) | 5.00 | 5.79 | 5.50 | 4.21 |
-| C_f (fF) | 13.1 | 12.6 | 13.0 | 14.6 |
-| C_in (pF) | 1.161 | 1.163 | 1.159 | 1.157 |
-| Buffer gain, pole (MHz) | 0.918, 1225 | 0.914, 1045 | 0.923, 1125 | 0.922, 1489 |
-| Mid-band Z_t (dBOhm) | 72.80 | 74.06 | 73.75 | 71.31 |
-| Bandwidth, model (MHz) | 660.8 | 594.9 | 662.5 | 683.9 |
-| Bandwidth, transistors (MHz) | 650.5 | 591.3 | 651.9 | 668.7 |
-| Bandwidth error (`bw_err_pct`) | +1.6% | +0.6% | +1.6% | +2.3% |
+| C_f (fF) | 13.2 | 12.7 | 13.0 | 14.7 |
+| C_in (pF) | 1.177 | 1.178 | 1.175 | 1.173 |
+| Buffer gain, pole (MHz) | 0.919, 1208 | 0.916, 1028 | 0.925, 1108 | 0.923, 1473 |
+| Mid-band Z_t (dBOhm) | 72.83 | 74.09 | 73.77 | 71.34 |
+| Bandwidth, model (MHz) | 676.0 | 596.3 | 660.4 | 708.3 |
+| Bandwidth, transistors (MHz) | 665.5 | 592.2 | 649.8 | 694.7 |
+| Bandwidth error (`bw_err_pct`) | +1.6% | +0.7% | +1.6% | +2.0% |
 | OUTREF pole (MHz) | 0.0879 | 0.0690 | 0.0734 | 0.1157 |
 | OUTREF time constant (`outref_tau_us`) | 1.81 us | 2.31 us | 2.17 us | 1.38 us |
-| 72-digit margin (`cid_margin_pct`) | 93.8% | 95.6% | 95.0% | 92.8% |
-| Input noise in the receive band (nA rms) | 74.3 | 78.2 | 61.5 | 68.1 |
-| Sensitivity (uA pp) | 0.97 | 1.00 | 0.79 | 0.92 |
-| Sensitivity (dBm) | -31.6 | -31.4 | -32.5 | -31.8 |
-| Overload (mA pp) | 3.15 | 2.26 | 3.15 | 3.60 |
-| Overload (dBm) | +3.6 | +2.1 | +3.6 | +4.2 |
-| Dynamic range (`dr_db`) | 35.1 dB | 33.5 dB | 36.0 dB | 35.9 dB |
+| 72-digit margin (`cid_margin_pct`) | 93.8% | 95.6% | 95.0% | 92.0% |
+| Input noise in the receive band (nA rms) | 76.8 | 80.1 | 63.3 | 71.0 |
+| Sensitivity (uA pp) | 0.93 | 0.97 | 0.76 | 0.87 |
+| Sensitivity (dBm) | -31.7 | -31.5 | -32.6 | -32.0 |
+| Overload (mA pp) | 3.15 | 2.08 | 3.09 | 4.50 |
+| Overload (dBm) | +3.6 | +1.8 | +3.5 | +5.1 |
+| Dynamic range (`dr_db`) | 35.3 dB | 33.3 dB | 36.1 dB | 37.1 dB |
 
-The model reads 0.6% to 2.3% fast at AGC idle. Most of what is left comes from the input node,
+The model reads 0.7% to 2.0% fast at AGC idle. Most of what is left comes from the input node,
 whose conductance rises with the square of frequency (from 236 uS at 10 MHz to 494 uS at 1 GHz
 at ff_cold, read with the five-finger feedback shunt that preceded the present one) while the
 model holds it at its mid-band value. With the measured input admittance in place of its fit, the
