@@ -136,10 +136,10 @@ loop. With the five-finger shunt, the equations with every block's measured resp
 its fit read within 6% at every regulated state at tt and ff_cold. That check has not been
 repeated on the present shunts.
 
-At ss_hot the overload is set by the AGC's headroom. A DC photocurrent of 2 mA, which stands for a
-long run of ones, leaves VCTL 0.32 V under its ceiling there, and the headroom falls to the 0.2 V
+At ss_hot the overload is set by the AGC's headroom. A DC photocurrent, which stands for a long run of
+ones, leaves less headroom than a sine of the same peak, and the headroom falls to the 0.2 V
 bound near 2.3 mA, the ones' photocurrent of 2.08 mA pp at a 10 dB extinction ratio. The `agc`
-bench's 100 MHz sine of 2 mA pp leaves 0.54 V, because it settles VCTL lower than a DC
+bench's 100 MHz sine of 2 mA pp leaves 0.51 V, because it settles VCTL lower than a DC
 photocurrent of 2 mA does. Which of the two a PRBS with long runs follows has not been simulated
 on transistors, but the overload exceeds 2 mA pp in either case.
 
