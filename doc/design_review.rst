@@ -168,7 +168,7 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        (ff, 85 C, 1.71 V, passives low) and the test read +3.35% (ss, -40 C, passives low).
      - The buffer's source gets headroom (zt at that crossing rises to 71.05 dBOhm), the gain
        stage's source gate is filtered and the buffer's source degenerated (noise at most
-       84.3 nA with the six-finger feedback shunt).
+       85.1 nA with the six-finger feedback shunt and the wire estimates).
        At ff, 85 C, 1.71 V the AGC onset sat above the TIA's linear range, which the threshold
        ratio of D3 mends.
      - ``signoff/crossings.toml``, on the drawn core, in CI and recorded by ``make crossings``:

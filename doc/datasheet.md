@@ -140,7 +140,7 @@ AGC therefore begins to act at a DC photocurrent of about 48 uA at tt (39.9 to 5
 corners and 30 mismatch samples in the run above). That is above 1.5 times the 20 uA pp of the
 sensitivity case and below the photocurrent at which the full-gain TIA leaves its linear range.
 `runs/onset_300.md` gives 39 to 61 uA over 300 samples, recorded before the feedback shunt was
-widened. The shunts are off below the onset.
+widened and before VCAS was raised by 60 mV; it has not been repeated since. The shunts are off below the onset.
 For a 2 mA pp input at 100 MHz the AGC settles within 0.6 us, with under 3% overshoot of VCTL.
 During that acquisition IN stays at least 0.28 V below VDD, so the photodiode stays reverse biased
 and the pad's ESD diodes stay off.
@@ -278,7 +278,8 @@ silicon.
 The specification holds this reading within 5% of the die's own AC mid-band transimpedance (at 10
 MHz), at mean plus three standard deviations over mismatch. Over 300 mismatch samples at each
 corner on the extracted core the reading errs by -1.5% to +3.2% at mean and 3 sigma
-(`runs/test_read_300.md`), and by up to +3.7% at the crossing ss, -40 C, 1.71 V with passives low
+(`runs/test_read_300.md`, recorded before VCAS was raised by 60 mV and not repeated since), and
+by up to +3.5% at the crossing ss, -40 C, 1.71 V with passives low
 (`runs/crossings.md`, 30 samples). The die is read at 27 C and 1.8 V, so the sort limits take the
 read's error there, over every process and both passive corners (`runs/sort_read.md`).
 
