@@ -40,6 +40,20 @@ def settle(time, value, start, window, band):
     return entry - start, 100.0 * excursion / abs(step), initial, final
 
 
+def drift(time, value, start, span, window):
+    """Mean over the final window less the mean over an equally long window ending span earlier."""
+    end = time[-1]
+    if end - span - window < max(start, time[0]):
+        raise MeasureError(f"record ({time[0]:g} to {end:g} s) is too short for the drift check: "
+                           f"it needs the drift span {span:g} s and the final window {window:g} s "
+                           f"after the start {start:g} s")
+    late = time >= end - window
+    early = (time >= end - span - window) & (time <= end - span)
+    if np.count_nonzero(late) < 2 or np.count_nonzero(early) < 2:
+        raise MeasureError("fewer than two samples in a drift window")
+    return value[late].mean() - value[early].mean()
+
+
 def main():
     parser = argparse.ArgumentParser(description="Settling time and overshoot of a step response.")
     parser.add_argument("record", nargs="?", default="vctl.txt",
@@ -58,20 +72,35 @@ def main():
                              "over the final window, for example the integrator's inputs")
     parser.add_argument("--error-limit", default="5m",
                         help="largest mean error in V over the final window (default 5m)")
-    parser.add_argument("--figures", default="settle_us,overshoot_pct",
-                        help="comma-separated figures to print (default settle_us,overshoot_pct)")
+    parser.add_argument("--drift", action="store_true",
+                        help="also measure the drift, which is the mean over the final window less "
+                             "the mean over an equally long window that ends --drift-span earlier, "
+                             "fail when it exceeds the band, and print it as vctl_drift_pct "
+                             "(in %% of the step, positive when the signal rises)")
+    parser.add_argument("--drift-span",
+                        help="offset in s between the ends of the two drift windows (default 1u)")
+    parser.add_argument("--figures",
+                        help="comma-separated figures to print (default settle_us,overshoot_pct, "
+                             "and vctl_drift_pct with --drift)")
     args = parser.parse_args()
     try:
         start, window, band = number(args.start), number(args.window), number(args.band) / 100
+        span = number(args.drift_span or "1u")
         onset = None if args.onset is None else number(args.onset)
         target = None if args.swing_target is None else number(args.swing_target)
         tolerance = number(args.swing_tolerance) / 100
         error_limit = number(args.error_limit)
     except ValueError as error:
         parser.error(str(error))
-    wanted = [name.strip() for name in args.figures.split(",") if name.strip()]
-    if not wanted or set(wanted) - {"settle_us", "overshoot_pct"}:
-        parser.error("--figures takes settle_us and overshoot_pct")
+    known = ["settle_us", "overshoot_pct"] + (["vctl_drift_pct"] if args.drift else [])
+    wanted = known if args.figures is None else [
+        name.strip() for name in args.figures.split(",") if name.strip()]
+    if not wanted or set(wanted) - set(known):
+        parser.error(f"--figures takes {', '.join(known)}")
+    if args.drift_span is not None and not args.drift:
+        parser.error("--drift-span needs --drift")
+    if span <= 0:
+        parser.error("--drift-span must be positive")
     if (args.swing_record is None) != (target is None):
         parser.error("--swing-record and --swing-target go together")
     if error_limit <= 0:
@@ -116,8 +145,18 @@ def main():
             if abs(swing - target) > tolerance * target:
                 raise MeasureError(f"final swing {swing:.4g} V pp is off the target {target:.4g} V "
                                    f"by more than {100 * tolerance:g}%")
+        if args.drift:
+            change = drift(time, value, start, span, window)
+            drift_pct = 100.0 * change / abs(final - initial)
+            progress("settle", f"drift over the last {span * 1e6:g} us {change * 1e3:.4g} mV, "
+                               f"{drift_pct:.3g}% of the step")
+            if abs(drift_pct) > 100 * band:
+                raise MeasureError(f"{args.signal} still drifts {drift_pct:.3g}% of the step over the "
+                                   f"last {span * 1e6:g} us, beyond the {100 * band:g}% band")
 
         values = {"settle_us": settling * 1e6, "overshoot_pct": overshoot}
+        if args.drift:
+            values["vctl_drift_pct"] = drift_pct
         return [(name, values[name]) for name in wanted]
 
     run("settle", measure)

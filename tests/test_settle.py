@@ -173,3 +173,79 @@ def test_garbled_file_fails(tmp_path):
     path.write_text(path.read_text() + " 5.1e-06\n")
     code, figures, message = measure(path, "--start", "1u")
     assert code != 0 and not figures and "fields" in message
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_drift_settled(tmp_path, sign):
+    print(f"first-order step of {sign:+g} V, tau 0.2 us, from 0.5 us, with the drift guard")
+    tau, start = 0.2e-6, 0.5e-6
+    time = np.arange(0.0, 4e-6, 1e-9)
+    value = 0.2 + sign * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    code, figures, message = measure(write(tmp_path / "vctl.txt", time, value), "--start", "0.5u",
+                                     "--window", "0.5u", "--drift")
+    assert code == 0
+    assert list(figures) == ["settle_us", "overshoot_pct", "vctl_drift_pct"]
+    assert figures["settle_us"] == pytest.approx(tau * math.log(50) * 1e6, abs=2e-3)
+    assert figures["vctl_drift_pct"] == pytest.approx(0.0, abs=0.01)
+    assert "drift over the last 1 us" in message
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_drift_creeping_tail(tmp_path, sign):
+    print(f"step of {sign:+g} V that holds from 1.5 to 4 us, then creeps 5% by 5 us")
+    time, value = pwl([(0, 0), (1e-6, 0), (1.5e-6, 1.0), (4e-6, 1.0), (5e-6, 1.05)])
+    path = write(tmp_path / "vctl.txt", time, sign * value)
+
+    final = 1.045
+
+    # check that the settle figure alone misses the creep
+    code, figures, _ = measure(path, "--start", "1u")
+    entry = 4.0 + (final - 1.0 - 0.02 * final) / 0.05
+    assert code == 0
+    assert list(figures) == ["settle_us", "overshoot_pct"]
+    assert figures["settle_us"] == pytest.approx(entry - 1.0, abs=1e-3)
+
+    # check that the guard refuses it, with the drift's sign
+    code, figures, message = measure(path, "--start", "1u", "--drift")
+    assert code != 0 and not figures
+    assert f"still drifts {100 * sign * (final - 1.0) / final:.3g}% of the step" in message
+
+
+@pytest.mark.parametrize("step, creep, span", [(0.5, 1.0, "1u"), (0.5, -1.0, "1u"), (-0.5, 1.0, "1u"),
+                                               (-0.5, -1.0, "1u"), (0.5, 1.0, "500n")])
+def test_drift_value(tmp_path, step, creep, span):
+    print(f"step of {step:+g} V from 0.3 V, then a ramp of {creep * 7.5:+g} mV/us from 2 us, "
+          f"drift span {span}")
+    rate = creep * 7.5e-3 / 1e-6
+    time, value = pwl([(0, 0.3), (1e-6, 0.3), (1.5e-6, 0.3 + step), (2e-6, 0.3 + step),
+                       (5e-6, 0.3 + step + rate * 3e-6)])
+    code, figures, _ = measure(write(tmp_path / "vctl.txt", time, value), "--start", "1u",
+                               "--drift", "--drift-span", span)
+    final = 0.3 + step + rate * 2.9e-6
+    expected = 100 * rate * {"1u": 1e-6, "500n": 0.5e-6}[span] / abs(final - 0.3)
+    assert code == 0
+    assert figures["vctl_drift_pct"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("stop, passes", [(1.0e-6, False), (1.35e-6, False), (1.5e-6, True)])
+def test_drift_short_record(tmp_path, stop, passes):
+    print(f"settled step at 0.2 us in a record to {stop * 1e6:g} us, drift span 1 us and window 0.2 us")
+    time, value = pwl([(0, 0), (0.2e-6, 0), (0.3e-6, 1.0), (stop, 1.0)], stop=stop)
+    path = write(tmp_path / "vctl.txt", time, value)
+    code, figures, message = measure(path, "--start", "200n", "--drift")
+    assert (code == 0) == passes
+    assert bool(figures) == passes
+    if not passes:
+        assert "too short for the drift check" in message
+        code, _, _ = measure(path, "--start", "200n")
+        assert code == 0
+
+
+@pytest.mark.parametrize("options", [["--drift-span", "1u"], ["--drift", "--drift-span", "0"],
+                                     ["--drift", "--drift-span", "1x"],
+                                     ["--figures", "vctl_drift_pct"]])
+def test_drift_bad_options(tmp_path, options):
+    print(f"options {' '.join(options)}")
+    time, value = pwl([(0, 0), (1e-6, 0), (1.5e-6, 1.0), (5e-6, 1.0)])
+    code, figures, _ = measure(write(tmp_path / "vctl.txt", time, value), "--start", "1u", *options)
+    assert code != 0 and not figures
