@@ -62,19 +62,23 @@ model-sweep: layout
 	    MODEL_STATES=sweep $(SIGNOFF) sim $(CONFIG) model --corner $$corner -j 1 \
 	      --out build/model_sweep/$$corner || status=1; done; exit $$status'
 
-# OUTREF's acquisition after power-up, onto 2 mA pp and back, at the four corners at once,
-# recorded in runs/outref_acq.md (about 6 minutes of CPU a corner)
+# OUTREF's acquisition after power-up, onto 2 mA pp and back, and after light appears from
+# darkness, recorded in runs/outref_acq.md. Each bench runs at the four corners at once, one
+# bench after the other (about 6 and 3.5 minutes of CPU a corner).
 outref-acq: layout
-	mkdir -p build/outref_acq
+	mkdir -p build/outref_acq/outref_acq build/outref_acq/outref_dark
 	bash scripts/record.sh runs/outref_acq.md "make outref-acq" \
-	  --attach build/outref_acq/tt/spec/table.md --attach build/outref_acq/ss_hot/spec/table.md \
-	  --attach build/outref_acq/ss_cold/spec/table.md --attach build/outref_acq/ff_cold/spec/table.md -- \
-	  bash -c 'pids=""; for corner in tt ss_hot ss_cold ff_cold; do \
-	    $(SIGNOFF) sim runs/outref_acq.toml outref_acq --corner $$corner \
-	      --out build/outref_acq/$$corner > build/outref_acq/$$corner.log 2>&1 & pids="$$pids $$!"; done; \
-	    status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	    cat build/outref_acq/tt.log build/outref_acq/ss_hot.log build/outref_acq/ss_cold.log \
-	      build/outref_acq/ff_cold.log; exit $$status'
+	  --attach build/outref_acq/outref_acq/tt/spec/table.md --attach build/outref_acq/outref_acq/ss_hot/spec/table.md \
+	  --attach build/outref_acq/outref_acq/ss_cold/spec/table.md --attach build/outref_acq/outref_acq/ff_cold/spec/table.md \
+	  --attach build/outref_acq/outref_dark/tt/spec/table.md --attach build/outref_acq/outref_dark/ss_hot/spec/table.md \
+	  --attach build/outref_acq/outref_dark/ss_cold/spec/table.md --attach build/outref_acq/outref_dark/ff_cold/spec/table.md -- \
+	  bash -c 'status=0; for bench in outref_acq outref_dark; do \
+	    pids=""; for corner in tt ss_hot ss_cold ff_cold; do \
+	      $(SIGNOFF) sim runs/outref_acq.toml $$bench --corner $$corner \
+	        --out build/outref_acq/$$bench/$$corner > build/outref_acq/$$bench/$$corner.log 2>&1 & pids="$$pids $$!"; done; \
+	    for pid in $$pids; do wait $$pid || status=1; done; \
+	    for corner in tt ss_hot ss_cold ff_cold; do cat build/outref_acq/$$bench/$$corner.log; done; done; \
+	    exit $$status'
 
 # the two runs below keep to two simulations at once
 RUN_JOBS ?= 2
@@ -156,6 +160,7 @@ stimulus:
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_li_1m.inc --high 1m --start 50n --repeats 6
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_small.inc --high 20u --start 50n --repeats 116 --name Ismall
 	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_overload.inc --high 1.98m --start 10.05353652u --repeats 25 --name Ibig
+	$(PYTHON) scripts/prbs_pwl.py tests/cases/prbs7_acq_dark.inc --high 20u --start 10u --repeats 35 --name Idark
 
 # capacitance of the kit's analog pad from Magic
 pad-cap:

@@ -52,9 +52,21 @@ def write(path, times, out, reference):
     return path
 
 
-def measure(path, *options):
+def lit(tau=1e-6, small=0.04, sign=1.0, light=4e-6, stop=9e-6):
+    """OUT: dark at 1.2 V, then PRBS7 of +-small from light, its mean sign * small away from the
+    dark level. OUTREF sits on the dark level and follows the new mean with time constant tau."""
+    bits = 2.0 * np.tile(prbs7(), int((stop - light) / INTERVAL / 127) + 2) - 1
+    edges = light + np.arange(0, int((stop - light) / INTERVAL)) * INTERVAL
+    times = np.union1d(np.concatenate([edges - 1e-12, edges + 1e-12]), np.arange(0, stop, 10e-9))
+    centre = 1.2 + sign * small
+    out = np.where(times < light, 1.2, centre + small * (level(times, light, bits) - 1 / 127))
+    reference = np.where(times < light, 1.2, centre - sign * small * np.exp(-(times - light) / tau))
+    return times, out, reference
+
+
+def measure(path, *options, case=("--ramp-end", "1u", "--overload", "4u", "8u")):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "acquire.py"), str(path),
-                             "--ramp-end", "1u", "--overload", "4u", "8u", *options],
+                             *case, *options],
                             capture_output=True, text=True, cwd=ROOT)
     print(result.stderr.strip())
     figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -86,3 +98,34 @@ def test_garbled_record_fails(tmp_path):
     path.write_text(text[: len(text) // 2] + "\n 1.0e-6 garbage\n")
     code, figures, message = measure(path)
     assert code != 0 and not figures and "line" in message
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 1e-6])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_light_from_darkness(tmp_path, tau, sign):
+    print(f"light at 4 us moves OUT's mean {'up' if sign > 0 else 'down'} by 40 mV, "
+          f"OUTREF follows with {tau * 1e6} us into 4 mV")
+    path = write(tmp_path / "dark.txt", *lit(tau=tau, sign=sign))
+    code, figures, _ = measure(path, case=("--light", "4u"))
+    assert code == 0
+    assert figures["half_swing_mv"] == pytest.approx(40.0, abs=0.5)
+    assert figures["acq_dark_us"] == pytest.approx(tau * 1e6 * np.log(10), rel=0.03)
+
+
+@pytest.mark.parametrize("given, words", [("5u", "already swings"), ("3u", "swings only")])
+def test_light_at_wrong_time_fails(tmp_path, given, words):
+    print(f"light at 4 us, given as {given}")
+    path = write(tmp_path / "dark.txt", *lit())
+    code, figures, message = measure(path, case=("--light", given))
+    assert code != 0 and not figures and words in message
+
+
+def test_light_without_outref_fails(tmp_path):
+    print("record of the light with no v(outref) column, then --light given with --ramp-end")
+    times, out, _ = lit()
+    path = tmp_path / "dark.txt"
+    path.write_text(" time v(out)\n" + "".join(f" {t:.10e} {o:.8e}\n" for t, o in zip(times, out)))
+    code, figures, message = measure(path, case=("--light", "4u"))
+    assert code != 0 and not figures and "no column v(outref)" in message
+    code, figures, message = measure(write(path, *lit()), case=("--ramp-end", "1u", "--light", "4u"))
+    assert code == 2 and not figures and "--ramp-end" in message
