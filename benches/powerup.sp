@@ -43,5 +43,12 @@ let vctl_rise_mv = (vctl_eye - vctl_idle) * 1000
 let vctl_idle_mv = vctl_idle * 1000
 print vctl_rise_mv
 print vctl_idle_mv
+
+* IN above the supply while the channel powers up: forward bias on the pad's ESD diode and the
+* photodiode, printed for the datasheet
+let in_over = v(in) - v(vdd)
+meas tran in_over_max max in_over from=0 to=8u
+let in_over_vdd_mv = in_over_max * 1000
+print in_over_vdd_mv
 .endc
 .end

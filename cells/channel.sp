@@ -10,7 +10,7 @@ xbuf tia_out OUT ib_buf VDD VSS buf
 xrt1 OUT tout_mid VSS sky130_fd_pr__res_high_po w=0.69 l=10
 xrt2 tout_mid TOUT VSS sky130_fd_pr__res_high_po w=0.69 l=10
 
-* slicing reference for the limiting amplifier: OUT low-passed at 1.5 us, with fast
+* slicing reference for the limiting amplifier: OUT low-passed at 1.8 us at tt, with fast
 * acquisition at power-up (cells/outref.sp)
 xoutref OUT OUTREF idle VDD VSS outref
 
