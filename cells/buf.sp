@@ -22,9 +22,11 @@ xrdeg VDD SOURCE_OUT VSS sky130_fd_pr__res_high_po w=13.2 l=2
 
 * follower
 * At 1.5 mA, OUT sat only 0.17 V below VDD at ss, -40 C, 1.71 V. The source then ran in
-* triode and the buffer's gain moved with OUT's level by up to 3%. Keep the follower at
-* 200 um, because 300 um took 4 degrees off the TIA's phase margin at ss, 85 C.
-xfollow VSS TIA_OUT OUT OUT sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=29 pd=206 ps=206  $ own n-well
+* triode and the buffer's gain moved with OUT's level by up to 3%. The follower's gate is part
+* of TIA_OUT's load, so its width trades the TIA's phase margin against the test read: 300 um
+* took 4 degrees off the margin at ss, 85 C, and 160 um gives 1.4 degrees back against 200 um
+* for 0.6% more test-read error at ss, -40 C with passives low.
+xfollow VSS TIA_OUT OUT OUT sky130_fd_pr__pfet_01v8_lvt w=160 l=0.35 nf=16 ad=23.2 as=23.2 pd=165 ps=165  $ own n-well
 
 * estimated junction of the follower's own n-well to substrate, which the MOS model leaves
 * out and which sits on OUT (about 900 um2 of well)
