@@ -31,7 +31,7 @@ iph k photo dc 0
 * ss_hot, the corner where it is least, falls between 150 and 270 uA (45.6 deg at 180 and 220 uA,
 * against 48.4 deg at 80 uA and 48.5 deg at 500 uA), where the feedback shunt runs saturated and
 * the loop gain peaks. The states bracket that region and leave out idle and the top of the
-* range. About 10 s of CPU a sample at ss_hot.
+* range. About 12 s of CPU a sample at ss_hot.
 .control
 set wr_singlescale
 set wr_vecnames

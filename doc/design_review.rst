@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed once before design work, by reviewers who had only the requirements and
 the plan, and a second set of cases was found later by reading the plan. The first cut (D1 to D8),
-the whole channel with every row met (E1 to E6) and the plan beyond the specification (P1 to P5)
+the whole channel with every row met (E1 to E6), the plan beyond the specification (P1 to P5),
+the channel after the AGC-range work (F1 to F6) and the first plan of its revision (G1 to G5)
 were reviewed in the same way. The table keeps each
 failing case, its severity, the fix in the design and the bench, row or test that covers it.
 
@@ -201,7 +202,7 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        TIA_OUT and 3 fF on VCTL take 1.8 degrees off the least margin.
      - Every net that crosses a block boundary carries its planned route at 0.1 fF/um of met2
        in ``cells/channel.sp`` (``doc/layout.md`` lists them, 25 fF on TIA_OUT and 14 fF on IN).
-     - Every bench of the channel; row pm holds 45.6 degrees at ss_hot with them in.
+     - Every bench of the channel; row pm holds 46.95 degrees at ss_hot with them in (45.6 before the follower was narrowed, F1).
    * - E3
      - medium
      - In the middle of the AGC range the native shunts sit near threshold and clip the low
@@ -273,3 +274,84 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - Not built yet. Only the core is drawn, and its own analog configuration checks it. The
        channel's layout and its own analog configuration are the next work.
      - ``signoff/tia_core.toml``.
+   * - F1
+     - high
+     - With 30 mismatch samples at ss_hot, over DC-light states from 90 to 330 uA, the least
+       phase margin is 44.92 degrees in one sample, under the specification's 45. Row pm held
+       only at the nominal devices (45.56 degrees).
+     - The output buffer's follower, part of TIA_OUT's load, is narrowed from 200 to 160 um:
+       46.95 degrees at the nominal devices and at least 46.33 over the 30 samples. The cause
+       (F2) is not removed, and 50 degrees is not reached.
+     - ``loop_mc`` (row pm_mismatch, 30 samples at ss_hot); ``loop`` (row pm).
+   * - F2
+     - high
+     - The mean photocurrent stands across a feedback shunt whose gate is tied to a
+       ground-referred VCTL, so it runs saturated, multiplies the feedback factor and clips the
+       low excursions.
+     - Not mended. Seven cuts of a segmented shunt gated at the midpoint of IN and TIA_OUT kept
+       the loop gain at or near idle but each broke another row, because every segment starts
+       saturated (``doc/failures.md``).
+     - ``loop`` (row loop_gain_ratio, pending); ``agc_mid`` (row thd_mid, pending);
+       ``make thd-range``.
+   * - F3
+     - medium
+     - When light appears from darkness after the power-up window, OUT's mean steps by about
+       half the swing and OUTREF follows at 1.8 us; the datasheet gave the acquisition only after
+       power-up and after an overload.
+     - Measured and stated in the datasheet beside the other two. The acquisition itself is
+       unchanged, because no DC loop holds OUT's mean yet.
+     - ``outref_dark`` in ``make outref-acq`` (row outref_acq_dark).
+   * - F4
+     - medium
+     - The sign-off ends SIGNOFF OPEN on the project's rows loop_gain_ratio and cid_overload.
+     - Still open. Both stay in ``signoff/pending`` with their best figures and the recorded
+       attempts; row thd_mid joins them.
+     - ``signoff/pending``, printed by CI.
+   * - F5
+     - low
+     - DC light engages the AGC: 20 uA pp PRBS7 on 1 mA of DC light leaves a centred margin of
+       about 2 mV.
+     - Not mended, because this revision keeps DC light as the AGC's state-setter (G3). Stated
+       among the datasheet's known limits.
+     - None; a DC loop is later work.
+   * - F6
+     - low
+     - IN rises above VDD during power-up, and ``cells/channel.sp`` still gave OUTREF's time
+       constant as 1.5 us.
+     - The powerup bench prints IN's excursion above VDD at every corner and sample, and the
+       datasheet states it. The comment is corrected.
+     - ``powerup`` (figure in_over_vdd_mv).
+   * - G1
+     - high
+     - A slow DC loop would leave the mean across the shunt for microseconds after the light
+       comes on, while settle.py takes VCTL's final value from the last 200 ns and would report a
+       settled loop.
+     - No DC loop is built. settle.py now also measures VCTL's drift over the last microsecond and
+       gives no settling figure if it exceeds the 2% band.
+     - ``agc`` (figure vctl_drift_pct); ``tests/test_settle.py``.
+   * - G2
+     - high
+     - A dead band in a DC loop leaves every lit state with TIA_OUT's mean below idle and pulls
+       the onset under 30 uA.
+     - No DC loop is built, so nothing is changed. The rule stands for that later work.
+     - None yet.
+   * - G3
+     - high
+     - With a free DC loop the loop bench's DC-light states would all sit at idle, and faults aimed
+       at them would escape.
+     - DC light still sets the AGC's state in ``loop`` and ``loop_mc``.
+     - ``loop``; ``loop_mc``.
+   * - G4
+     - high
+     - Bootstrap capacitors from IN and TIA_OUT to the shunt's gate act as feedback capacitance
+       and cost about 30 MHz for each 10 fF a side at ss_hot.
+     - None is used. The segmented cuts showed that the gate's own capacitance sets where its
+       drive stops following the midpoint (``doc/failures.md``).
+     - Row bw and bw_stretch.
+   * - G5
+     - medium
+     - A gate drive with an RC corner relaxes over 72 identical digits, and OUTREF already takes
+       6 to 9% of the margin at 2 mA pp.
+     - No gate drive with a corner is used. The 72-digit budget stays in rows cid, model_cid and
+       cid_overload; the integrator and detector changes tried on cid_overload are recorded.
+     - ``cid`` (row cid); ``model`` (row model_cid); ``eye_li_ovl`` (row cid_overload, pending).

@@ -55,76 +55,81 @@ Figures from `signoff run signoff/preamp.toml -j 8`.
 
 | Row | Limit | Unit | Worst | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| zt | >= 70 | dBohm | 71.34 | ff_cold | 71.34 to 74.09 | extracted core | met |
-| bw | >= 300 | MHz | 591.8 | ss_hot | 591.8 to 694.4 | extracted core | met |
-| bw_stretch | >= 435 | MHz | 591.8 | ss_hot | 591.8 to 694.4 | extracted core | met (stretch) |
-| noise | <= 100 | nA rms | 77.66 | ss_hot | 60.16 to 77.66 | extracted core | met |
+| zt | >= 70 | dBohm | 71.31 | ff_cold | 71.31 to 74.04 | extracted core | met |
+| bw | >= 300 | MHz | 580.2 | ss_hot | 580.2 to 678.5 | extracted core | met |
+| bw_stretch | >= 435 | MHz | 580.2 | ss_hot | 580.2 to 678.5 | extracted core | met (stretch) |
+| noise | <= 100 | nA rms | 78.66 | ss_hot | 60.91 to 78.66 | extracted core | met |
 | agc_settle | <= 2 | us | 0.5347 | ss_hot | 0.2999 to 0.5347 | extracted core | met |
 | agc_overshoot | <= 10 | % | 3.591 | ff_cold | 0.04172 to 3.591 | extracted core | met |
-| agc_thd | <= 5 | % | 1.146 | ff_cold | 0.7539 to 1.146 | extracted core | met |
-| test_read | -5 to 5 | % | 2.871 | ss_cold, 3sigma of 30 samples | -1.874 to 2.871 | extracted core | met |
+| agc_thd | <= 5 | % | 1.148 | ff_cold | 0.7884 to 1.148 | extracted core | met |
+| test_read | -5 to 5 | % | 3.022 | ss_cold, 3sigma of 30 samples | -1.864 to 3.022 | extracted core | met |
 | test_agc_idle | <= 10 | mV | 0.5467 | ss_hot sample 7 | 0.05119 to 0.5467 | extracted core | met |
-| pm | >= 45 | deg | 45.56 | ss_hot | 45.56 to 52.8 | extracted core | met |
-| power | <= 15 | mW | 7.01 | tt | one value | extracted core | met |
-| func | >= 45 | mV | 68.44 | ss_cold | 68.44 to 93.11 | extracted core | met |
-| func_overload | >= 50 | % | 92.62 | tt | one value | extracted core | met |
+| pm | >= 45 | deg | 46.95 | ss_hot | 46.95 to 53.88 | extracted core | met |
+| power | <= 15 | mW | 7.003 | tt | one value | extracted core | met |
+| func | >= 45 | mV | 68.03 | ss_cold | 68.03 to 92.58 | extracted core | met |
+| func_overload | >= 50 | % | 92.37 | tt | one value | extracted core | met |
 | startup | <= 5 | us | 1.988 | ss_cold | 0.1904 to 1.988 | extracted core | met |
 | model_bw | -10 to 10 | % | 1.581 | tt | one value | model, fed from the extracted core | met |
-| dr_stretch | >= 33 | dB | 33.33 | ss_hot | 33.33 to 37.12 | model, fed from the extracted core | met (stretch) |
+| dr_stretch | >= 33 | dB | 33.26 | ss_hot | 33.26 to 36.92 | model, fed from the extracted core | met (stretch) |
 | logic_bench | <= 0 | count | 0 | tt | one value | RTL, Icarus | met |
 | logic_reset | <= 0 | count | 0 | tt | one value | RTL and gate netlist, Icarus | met |
 | logic_slack | >= 0 | ns | 0.2399 | tt | one value | routed layout, OpenROAD | met |
 | logic_route | <= 0 | count | 0 | tt | one value | routed layout, OpenROAD | met |
 | *rows of signoff/preamp.toml* | | | | | | | |
 | loop_gain_ratio | <= 1 | x idle | 4.086 | ff_cold | 2.788 to 4.086 | extracted core | open |
+| pm_mismatch | >= 45 | deg | 46.33 | ss_hot sample 13 | 46.33 to 47.81 | extracted core | met |
+| thd_mid | <= 5 | % | 48.65 | ss_cold amp=300u | 44.04 to 48.65 | extracted core | missed |
 | input_headroom | >= 50 | mV | 71.3 | ss_hot | 71.3 to 185.6 | extracted core | met |
 | agc_headroom | >= 200 | mV | 512.1 | ss_hot | 512.1 to 981 | extracted core | met |
 | agc_in_headroom | >= 0 | mV | 309.5 | ss_hot | 309.5 to 708 | extracted core | met |
 | agc_onset | >= 30 | uA | 39.73 | ss_hot sample 28 | 39.73 to 58.21 | extracted core | met |
-| agc_onset_margin | >= 0 | uA | 23.72 | ss_hot sample 19 | 23.72 to 55.73 | extracted core | met |
-| agc_powerup | <= 20 | mV | 4.254 | ss_hot sample 6 | 0.3915 to 4.254 | extracted core | met |
+| agc_onset_margin | >= 0 | uA | 24.04 | ss_hot sample 19 | 24.04 to 56.06 | extracted core | met |
+| agc_powerup | <= 20 | mV | 4.252 | ss_hot sample 6 | 0.3897 to 4.252 | extracted core | met |
 | agc_idle | <= 100 | mV | 47.67 | ss_cold sample 7 | 12.65 to 47.67 | extracted core | met |
-| model_sensitivity | <= -29 | dBm | -31.55 | ss_hot | -32.59 to -31.55 | model, fed from the extracted core | met |
-| model_cid | >= 90 | % | 92.02 | ff_cold | 92.02 to 95.61 | model, fed from the extracted core | met |
-| li_eye | >= 40 | mV | 82.83 | tt sample 18 | 82.83 to 150.4 | extracted core | met |
-| li_eye_overload | >= 40 | mV | 303.8 | ss_hot | 303.8 to 403.8 | extracted core | met |
-| cid | >= 90 | % | 94.95 | ff_cold | 94.95 to 96.51 | extracted core | met |
-| cid_overload | >= 90 | % | 73.96 | ff_cold | 73.96 to 87.76 | extracted core | open |
-| li_eye_100u | >= 40 | mV | 272.9 | ss_hot | 272.9 to 353.5 | extracted core | met |
-| li_eye_100u_width | >= 0.5 | UI | 0.9081 | ss_cold | 0.9081 to 0.9147 | extracted core | met |
-| li_eye_300u | >= 40 | mV | 275.2 | ss_hot | 275.2 to 347.2 | extracted core | met |
-| li_eye_300u_width | >= 0.5 | UI | 0.8879 | ss_cold | 0.8879 to 0.9105 | extracted core | met |
-| li_eye_1m | >= 40 | mV | 284.8 | ss_hot | 284.8 to 361.7 | extracted core | met |
-| li_eye_1m_width | >= 0.5 | UI | 0.9476 | ss_cold | 0.9476 to 0.9741 | extracted core | met |
-| testseq_read | -5 to 5 | % | 0.4269 | tt | one value | extracted core | met |
+| model_sensitivity | <= -29 | dBm | -31.48 | ss_hot | -32.53 to -31.48 | model, fed from the extracted core | met |
+| model_cid | >= 90 | % | 92.43 | ff_cold | 92.43 to 95.55 | model, fed from the extracted core | met |
+| li_eye | >= 40 | mV | 82.37 | tt sample 18 | 82.37 to 149.1 | extracted core | met |
+| li_eye_overload | >= 40 | mV | 308.5 | ss_hot | 308.5 to 403 | extracted core | met |
+| cid | >= 90 | % | 95.17 | ff_cold | 95.17 to 96.92 | extracted core | met |
+| cid_overload | >= 90 | % | 73.94 | ff_cold | 73.94 to 87.9 | extracted core | open |
+| li_eye_100u | >= 40 | mV | 276.6 | ss_hot | 276.6 to 352 | extracted core | met |
+| li_eye_100u_width | >= 0.5 | UI | 0.9087 | ss_cold | 0.9087 to 0.9144 | extracted core | met |
+| li_eye_300u | >= 40 | mV | 278.6 | ss_hot | 278.6 to 345.5 | extracted core | met |
+| li_eye_300u_width | >= 0.5 | UI | 0.8869 | ss_cold | 0.8869 to 0.9097 | extracted core | met |
+| li_eye_1m | >= 40 | mV | 289 | ss_hot | 289 to 358.7 | extracted core | met |
+| li_eye_1m_width | >= 0.5 | UI | 0.9466 | ss_cold | 0.9466 to 0.9733 | extracted core | met |
+| testseq_read | -5 to 5 | % | 0.4624 | tt | one value | extracted core | met |
 | testseq_hold | <= 2 | TCK periods | 1.306 | tt | one value | extracted core | met |
 | testseq_inject | 15.5 to 16.5 | TCK periods | 16 | tt | one value | extracted core | met |
 | testseq_ready | 15.5 to 16.5 | TCK periods | 16 | tt | one value | extracted core | met |
-| testseq_settle | <= 0.5 | % | 0.07268 | tt | one value | extracted core | met |
+| testseq_settle | <= 0.5 | % | 0.07298 | tt | one value | extracted core | met |
 | testseq_agc_idle | <= 10 | mV | 0.3964 | tt | one value | extracted core | met |
-| testseq_release | <= 20 | ns | 0.9 | tt | one value | extracted core | met |
-| testseq_agc_return | <= 10 | mV | 0.00624 | tt | one value | extracted core | met |
+| testseq_release | <= 20 | ns | 0.98 | tt | one value | extracted core | met |
+| testseq_agc_return | <= 10 | mV | 0.0063 | tt | one value | extracted core | met |
 | testseq_agc_free | >= 100 | mV | 521.5 | tt | one value | extracted core | met |
-| testseq_agc_settled | <= 10 | mV | 0.002 | tt | one value | extracted core | met |
+| testseq_agc_settled | <= 10 | mV | 0.0019 | tt | one value | extracted core | met |
 | testseq_idle | <= 100 | mV | 0.04062 | tt | one value | extracted core | met |
 
 | Planted fault | Status | Result |
 |---|---|---|
 | tmseq_clear_by_reset_only | caught | caught by spec:logic_reset: 8 count (at most 0) at tt |
-| rf_segment_length | caught | caught by spec:bw: 208.1536 MHz (at least 300) at ss_hot; 4 values from 208.15 to 241.03, 4 outside |
-| outref_resistor_length | caught | caught by spec:model_cid: 43.1017 % (at least 90) at ff_cold; 4 values from 43.102 to 60.428, 4 outside |
+| rf_segment_length | caught | caught by spec:bw: 205.1853 MHz (at least 300) at ss_hot; 4 values from 205.19 to 238, 4 outside |
+| outref_resistor_length | caught | caught by spec:model_cid: 43.1016 % (at least 90) at ff_cold; 4 values from 43.102 to 60.425, 4 outside |
 <!-- end results -->
 
-Every row of the specification is met, the two stretch rows too. Two of the project's own rows
-are open and stand in `signoff/pending`, which CI prints. The TIA's loop gain at 1 MHz rises to
-2.8 to 4.1 times its idle value in the middle of the AGC range (row loop_gain_ratio), because
-the feedback shunt runs saturated there (`doc/failures.md`). 72 identical digits at 2 mA pp leave
-74 to 88% of the slicing margin against the 90% aimed for (row cid_overload), because VCTL moves
-over the run. The least phase margin over 27 AGC states from idle to 3 mA, with the wire
-estimates in, is 45.6 degrees at ss_hot, against 45. The THD at 2 mA pp is 1.1% at worst over the
-corners and 1.9% at the crossing ff, 85 C, 1.71 V with passives low, but 11 to 49% between 100 uA
-and 1 mA pp (`make thd-range`, `runs/thd_range.md`), where the limiting amplifier's eye still
-opens at least 273 mV and 0.89 UI.
+Every row of the specification is met, the two stretch rows too. Three of the project's own rows
+are open and stand in `signoff/pending`, which CI prints, beside the linear feedback shunt and the
+channel's layout that are not built yet. The feedback shunt's gate is tied to VCTL, so in the
+middle of the AGC range the mean photocurrent stands across a saturated shunt (`doc/failures.md`).
+There the TIA's loop gain at 1 MHz rises to 2.8 to 4.1 times its idle value (row loop_gain_ratio),
+and the THD at 300 uA pp is 44 to 49% at ss_cold and ff_cold (row thd_mid). Over 100 uA to 1 mA pp
+it is 10 to 49% at every corner and crossing (`make thd-range`, `runs/thd_range.md`), where the
+limiting amplifier's eye still opens at least 276 mV and 0.88 UI. The THD at 2 mA pp is 1.1% at
+worst over the corners and 1.8% at the crossing ff, 85 C, 1.71 V with passives low. 72 identical
+digits at 2 mA pp leave 74 to 88% of the slicing margin against the 90% aimed for (row
+cid_overload), because VCTL moves over the run. The least phase margin over 27 AGC states from
+idle to 3 mA, with the wire estimates in, is 46.95 degrees at ss_hot, and at least 46.33 degrees
+in every one of 30 mismatch samples there (row pm_mismatch).
 
 The same rows at four crossings of supply, temperature and passives (ss, -40 C and ss, 85 C at
 1.71 V with passives low; ff, 85 C, 1.71 V with passives low; ff, -40 C, 1.89 V with passives
@@ -193,8 +198,8 @@ the THD, final VCTL, swing and regulation of every point in `runs/thd_range.md`.
 runs the test read at sort conditions (27 C, 1.8 V) at every process with the passives low and
 high, 30 mismatch samples each (`runs/sort_read.toml`), records V0, V1, ITEST and the read's error
 in `runs/sort_read.md`, and derives the datasheet's sort limits from that record. `make
-outref-acq` times OUTREF's acquisition after power-up, onto a 2 mA pp overload and back from it
-at every corner (`runs/outref_acq.md`).
+outref-acq` times OUTREF's acquisition after power-up, onto a 2 mA pp overload and back from it,
+and when light appears after a power-up in darkness, at every corner (`runs/outref_acq.md`).
 
 ```
 make crossings

@@ -56,55 +56,57 @@ Figures from `signoff run signoff/preamp.toml -j 8`. Typical is the mean at tt; 
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| mid-band transimpedance (\|Z_t\| at 10 MHz) at the buffer output, AGC idle | 71.34 | 72.83 | 74.09 | dBohm | extracted core |
-| -3 dB bandwidth, AGC idle | 591.8 | 665 | 694.4 | MHz | extracted core |
-| output noise from .noise, integrated 1 to 450 MHz, divided by the mid-band transimpedance | 60.16 | 72.33 | 77.66 | nA rms | extracted core |
+| mid-band transimpedance (\|Z_t\| at 10 MHz) at the buffer output, AGC idle | 71.31 | 72.79 | 74.04 | dBohm | extracted core |
+| -3 dB bandwidth, AGC idle | 580.2 | 651.3 | 678.5 | MHz | extracted core |
+| output noise from .noise, integrated 1 to 450 MHz, divided by the mid-band transimpedance | 60.91 | 74.31 | 78.66 | nA rms | extracted core |
 | 2 mA pp, 100 MHz input from idle: control voltage within 2% of its final value | 0.2999 | 0.3085 | 0.5347 | us | extracted core |
-| 2 mA pp, 100 MHz input from idle: control voltage overshoot | 0.04172 | 0.7387 | 3.591 | % | extracted core |
-| THD at the buffer output once the AGC has settled on 2 mA pp at 100 MHz | 0.7539 | 0.9204 | 1.146 | % | extracted core |
-| transimpedance read through test mode (100 uA forced, 10:1 assumed) against the AC mid-band value (10 MHz) of the same run, untrimmed; mean and 3 sigma | -1.874 | 0.4004 | 2.871 | % | extracted core |
+| 2 mA pp, 100 MHz input from idle: control voltage overshoot | 0.04172 | 0.7388 | 3.591 | % | extracted core |
+| THD at the buffer output once the AGC has settled on 2 mA pp at 100 MHz | 0.7884 | 0.928 | 1.148 | % | extracted core |
+| transimpedance read through test mode (100 uA forced, 10:1 assumed) against the AC mid-band value (10 MHz) of the same run, untrimmed; mean and 3 sigma | -1.864 | 0.4332 | 3.022 | % | extracted core |
 | AGC control voltage shift while test mode injects: the AGC stays idle | 0.05119 | 0.3963 | 0.5467 | mV | extracted core |
-| TIA loop phase margin, least over the whole AGC control range | 45.56 | 47.75 | 52.8 | deg | extracted core |
-| supply power from a transient, test mode off | 7.01 | 7.01 | 7.01 | mW | extracted core |
-| whole channel from supply ramp, 622 Mbit/s PRBS7 at 20 uA pp: vertical eye opening at the buffer output | 68.44 | 83.26 | 93.11 | mV | extracted core |
-| whole channel, 622 Mbit/s PRBS7 at 2 mA pp after AGC acquisition: eye opening over output swing | 92.62 | 92.62 | 92.62 | % | extracted core |
+| TIA loop phase margin, least over the whole AGC control range | 46.95 | 49.06 | 53.88 | deg | extracted core |
+| supply power from a transient, test mode off | 7.003 | 7.003 | 7.003 | mW | extracted core |
+| whole channel from supply ramp, 622 Mbit/s PRBS7 at 20 uA pp: vertical eye opening at the buffer output | 68.03 | 82.76 | 92.58 | mV | extracted core |
+| whole channel, 622 Mbit/s PRBS7 at 2 mA pp after AGC acquisition: eye opening over output swing | 92.37 | 92.37 | 92.37 | % | extracted core |
 | bias start-up from supply ramps of 1 us and 100 us: worst time from the end of the ramp to the bias current within 2% of final | 0.1904 | 0.1904 | 1.988 | us | extracted core |
 | model bandwidth against the transistors' bandwidth | 1.581 | 1.581 | 1.581 | % | model, fed from the extracted core |
-| optical dynamic range, overload over sensitivity at Q = 6, from the model | 33.33 | 35.31 | 37.12 | dB | model, fed from the extracted core |
+| optical dynamic range, overload over sensitivity at Q = 6, from the model | 33.26 | 35.18 | 36.92 | dB | model, fed from the extracted core |
 | self-checking bench of the test-mode sequencer around the channel's model | 0 | 0 | 0 | count | RTL, Icarus |
 | outputs unknown after reset | 0 | 0 | 0 | count | RTL and gate netlist, Icarus |
 | worst setup and hold slack at slow and fast corners | 0.2399 | 0.2399 | 0.2399 | ns | routed layout, OpenROAD |
 | routing and DRC violations after the stock flow | 0 | 0 | 0 | count | routed layout, OpenROAD |
 | largest low-frequency (1 MHz) TIA loop gain over 27 DC-light states from idle to 3 mA, over its idle value: the stage's gain falls as the effective feedback resistance falls | 2.788 | 3.182 | 4.086 | x idle | extracted core |
+| least TIA loop phase margin over seven DC-light states from 100 to 330 uA, where the margin over the AGC range is least, in every one of 30 mismatch samples | 46.33 |  | 47.81 | deg | extracted core |
+| THD at OUT once the AGC has settled on a 100 MHz sine of 300 uA pp with its mean, from idle | 44.04 |  | 48.65 | % | extracted core |
 | input device's Vds less its Vdsat at every DC-light state from idle to 1 mA, the mean of the 2 mA pp overload | 71.3 | 136.4 | 185.6 | mV | extracted core |
 | 2 mA pp, 100 MHz input: final VCTL below the ceiling that the integrator reaches with 0.1 V of error | 512.1 | 761.8 | 981 | mV | extracted core |
 | 2 mA pp, 100 MHz input from idle: VDD less the highest V(IN) while the AGC acquires, so the photodiode stays reverse biased and the ESD diodes stay off | 309.5 | 511.8 | 708 | mV | extracted core |
 | DC photocurrent at which DET falls to REF with the AGC held: 1.5 times the 20 uA pp of row func | 39.73 | 47.22 | 58.21 | uA | extracted core |
-| DC photocurrent at which the gain to OUT at full gain has fallen by 10%, less the AGC onset | 23.72 | 34.85 | 55.73 | uA | extracted core |
-| 1 us supply ramp, no light: VCTL at 3.9 to 4 us (before the eye window of row func) above its level at 7.8 to 8 us | 0.3915 | 1.509 | 4.254 | mV | extracted core |
+| DC photocurrent at which the gain to OUT at full gain has fallen by 10%, less the AGC onset | 24.04 | 34.98 | 56.06 | uA | extracted core |
+| 1 us supply ramp, no light: VCTL at 3.9 to 4 us (before the eye window of row func) above its level at 7.8 to 8 us | 0.3897 | 1.511 | 4.252 | mV | extracted core |
 | no light, AGC free, 8 us after a 1 us supply ramp: VCTL at rest near its floor, which holds the native shunts off (their sources sit at 0.7 to 0.9 V) | 12.65 | 26.21 | 47.67 | mV | extracted core |
-| optical sensitivity at BER 1e-9 (Q = 6) over a 2^23-1 PRBS, from the model: no worse than the -29 dBm measured on the 622 Mbit/s preamplifier of Chen 2006, section 5.5 | -32.59 | -31.73 | -31.55 | dBm | model, fed from the extracted core |
-| from the model at AGC idle with its fitted OUTREF pole: slicing margin at the end of 72 ones then 72 zeros inside PRBS7, against the margin without them (the tolerance to 72 consecutive identical digits of SONET and SDH receivers at 622 Mbit/s) | 92.02 | 93.76 | 95.61 | % | model, fed from the extracted core |
-| PRBS7 at 20 uA pp from the mean photocurrent: eye at the limiting amplifier's differential output, opening about zero | 82.83 | 100.8 | 150.4 | mV | extracted core |
-| PRBS7 at 2 mA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero | 303.8 | 308.5 | 403.8 | mV | extracted core |
-| PRBS7 at 20 uA pp with 72 ones then 72 zeros inserted: centred margin at the limiting amplifier's differential output over the run and the period after it, against the margin over the two periods before it, at the phase that opens that one most | 94.95 | 95.07 | 96.51 | % | extracted core |
-| as row cid at 2 mA pp once the AGC has settled, where the peak detector droops over the zeros and VCTL sags | 73.96 | 80.3 | 87.76 | % | extracted core |
-| PRBS7 at 100 uA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 272.9 |  | 353.5 | mV | extracted core |
-| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.9081 |  | 0.9147 | UI | extracted core |
-| PRBS7 at 300 uA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 275.2 |  | 347.2 | mV | extracted core |
-| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.8879 |  | 0.9105 | UI | extracted core |
-| PRBS7 at 1 mA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 284.8 |  | 361.7 | mV | extracted core |
-| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.9476 |  | 0.9741 | UI | extracted core |
-| TEST_EN raised, TCK at 10 MHz: transimpedance from TOUT before INJ_EN and as TRDY rises, against the AC mid-band value (10 MHz) of the same run | 0.4269 | 0.4269 | 0.4269 | % | extracted core |
+| optical sensitivity at BER 1e-9 (Q = 6) over a 2^23-1 PRBS, from the model: no worse than the -29 dBm measured on the 622 Mbit/s preamplifier of Chen 2006, section 5.5 | -32.53 | -31.6 | -31.48 | dBm | model, fed from the extracted core |
+| from the model at AGC idle with its fitted OUTREF pole: slicing margin at the end of 72 ones then 72 zeros inside PRBS7, against the margin without them (the tolerance to 72 consecutive identical digits of SONET and SDH receivers at 622 Mbit/s) | 92.43 | 93.76 | 95.55 | % | model, fed from the extracted core |
+| PRBS7 at 20 uA pp from the mean photocurrent: eye at the limiting amplifier's differential output, opening about zero | 82.37 | 100.4 | 149.1 | mV | extracted core |
+| PRBS7 at 2 mA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero | 308.5 | 312.3 | 403 | mV | extracted core |
+| PRBS7 at 20 uA pp with 72 ones then 72 zeros inserted: centred margin at the limiting amplifier's differential output over the run and the period after it, against the margin over the two periods before it, at the phase that opens that one most | 95.17 | 95.53 | 96.92 | % | extracted core |
+| as row cid at 2 mA pp once the AGC has settled, where the peak detector droops over the zeros and VCTL sags | 73.94 | 80.37 | 87.9 | % | extracted core |
+| PRBS7 at 100 uA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 276.6 |  | 352 | mV | extracted core |
+| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.9087 |  | 0.9144 | UI | extracted core |
+| PRBS7 at 300 uA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 278.6 |  | 345.5 | mV | extracted core |
+| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.8869 |  | 0.9097 | UI | extracted core |
+| PRBS7 at 1 mA pp once the AGC has settled: eye at the limiting amplifier's differential output, opening about zero, as row li_eye | 289 |  | 358.7 | mV | extracted core |
+| the same eye's horizontal opening about zero, from the best phase out to where the ones or the zeros first cross it; half a UI leaves the slicer's clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH receivers at 622 Mbit/s must tolerate, and the rest for the limiting amplifier's later stages, the clock recovery's phase error and the latch's aperture | 0.9466 |  | 0.9733 | UI | extracted core |
+| TEST_EN raised, TCK at 10 MHz: transimpedance from TOUT before INJ_EN and as TRDY rises, against the AC mid-band value (10 MHz) of the same run | 0.4624 | 0.4624 | 0.4624 | % | extracted core |
 | TEST_EN rising to AGC_HOLD rising, TEST_EN 30 ns before a TCK edge: the second edge | 1.306 | 1.306 | 1.306 | TCK periods | extracted core |
 | AGC_HOLD rising to INJ_EN rising: 16 periods | 16 | 16 | 16 | TCK periods | extracted core |
 | INJ_EN rising to TRDY rising: 16 periods | 16 | 16 | 16 | TCK periods | extracted core |
-| TOUT as TRDY rises against TOUT 0.6 us later, as a share of the step: the read is settled when TRDY says so | 0.07268 | 0.07268 | 0.07268 | % | extracted core |
+| TOUT as TRDY rises against TOUT 0.6 us later, as a share of the step: the read is settled when TRDY says so | 0.07298 | 0.07298 | 0.07298 | % | extracted core |
 | VCTL as TRDY rises against VCTL before INJ_EN: the sequencer holds the AGC through the read | 0.3964 | 0.3964 | 0.3964 | mV | extracted core |
-| TEST_EN falling, 30 ns after a TCK edge, to the last of AGC_HOLD, INJ_EN and TRDY falling: before the next edge | 0.9 | 0.9 | 0.9 | ns | extracted core |
-| no light: VCTL 0.2 to 0.4 us after TEST_EN falls against VCTL before TEST_EN rose; the hold pulls VCTL about 25 mV down, and the freed AGC brings it back | 0.00624 | 0.00624 | 0.00624 | mV | extracted core |
+| TEST_EN falling, 30 ns after a TCK edge, to the last of AGC_HOLD, INJ_EN and TRDY falling: before the next edge | 0.98 | 0.98 | 0.98 | ns | extracted core |
+| no light: VCTL 0.2 to 0.4 us after TEST_EN falls against VCTL before TEST_EN rose; the hold pulls VCTL about 25 mV down, and the freed AGC brings it back | 0.0063 | 0.0063 | 0.0063 | mV | extracted core |
 | 200 uA of DC light from 0.42 us after TEST_EN falls: VCTL 2.4 us later above its level in the dark; the freed AGC regulates, and a held one would not move | 521.5 | 521.5 | 521.5 | mV | extracted core |
-| VCTL 1.9 us after the light turns on against VCTL 0.5 us later: the freed AGC settles within the 2 us of row agc_settle | 0.002 | 0.002 | 0.002 | mV | extracted core |
+| VCTL 1.9 us after the light turns on against VCTL 0.5 us later: the freed AGC settles within the 2 us of row agc_settle | 0.0019 | 0.0019 | 0.0019 | mV | extracted core |
 | highest level of AGC_HOLD, INJ_EN and TRDY from the supply passing 1.71 V until TEST_EN rises, TCK running | 0.04062 | 0.04062 | 0.04062 | mV | extracted core |
 <!-- end characteristics -->
 
@@ -167,34 +169,39 @@ figure `cid_margin_pct`, at each corner's nominal devices):
 
 | Corner | 20 uA pp | 2 mA pp | VCTL's sag over the run at 2 mA pp | Model, AGC idle |
 |---|---|---|---|---|
-| tt | 95.2% | 79.3% | 170 mV | 93.8% |
-| ss_hot | 96.4% | 86.8% | 96 mV | 95.6% |
-| ss_cold | 96.6% | 85.3% | 48 mV | 95.0% |
-| ff_cold | 94.9% | 73.5% | 295 mV | 92.8% |
+| tt | 95.5% | 80.4% | 171 mV | 93.8% |
+| ss_hot | 96.6% | 87.9% | 98 mV | 95.5% |
+| ss_cold | 96.9% | 85.7% | 50 mV | 94.9% |
+| ff_cold | 95.2% | 73.9% | 295 mV | 92.4% |
 
-At 20 uA pp the run takes 3 to 5% of the margin. At 2 mA pp it takes 13 to 27%, and that is the
+At 20 uA pp the run takes 3 to 5% of the margin. At 2 mA pp it takes 12 to 26%, and that is the
 AGC's doing: its detector reads the run of ones as a deeper peak and the run of zeros as a fading
 one, so VCTL rises over the ones, lifting them toward OUTREF, and sags over the zeros. OUTREF's own
 move takes 6 to 9% of the margin there (`cid_slicer_reference_pct`). Row `cid_overload` is open
-until the AGC holds VCTL over the run.
+until the AGC holds VCTL over the run. A four times larger integrator capacitor keeps 85.8% at
+ff_cold, still short of 90% (the design failures).
 
 Acquisition. From `make outref-acq` (`runs/outref_acq.md`): the time until OUTREF stays within 10%
 of the half swing of OUT's mean over a PRBS7 period, that is until OUTREF costs at most 10% of the
 slicing margin.
 
-| Corner | After power-up, 20 uA pp through the 1 us ramp, from the ramp's end | Onto 2 mA pp, from its first bit | Back to 20 uA pp after 2 mA pp, from its last bit |
-|---|---|---|---|
-| tt | 5.8 us | 2.8 us | 5.3 us |
-| ss_hot | 6.0 us | 3.0 us | 6.1 us |
-| ss_cold | 7.6 us | 2.9 us | 5.9 us |
-| ff_cold | 5.2 us | 2.4 us | 4.5 us |
+| Corner | After power-up, 20 uA pp through the 1 us ramp, from the ramp's end | Onto 2 mA pp, from its first bit | Back to 20 uA pp after 2 mA pp, from its last bit | 20 uA pp appearing 9 us after a power-up in darkness, from its first bit |
+|---|---|---|---|---|
+| tt | 5.8 us | 2.8 us | 5.3 us | 4.5 us |
+| ss_hot | 6.0 us | 2.9 us | 6.1 us | 5.6 us |
+| ss_cold | 7.6 us | 2.8 us | 5.9 us | 5.2 us |
+| ff_cold | 5.2 us | 2.4 us | 4.5 us | 3.4 us |
 
 At power-up a PMOS switch with 100 kOhm in series puts OUTREF on OUT with a 0.19 us time constant
 until about 2.6 us after the gain stage has its bias, timed from the same replica (IDLE) as the
 AGC's power-up hold. OUT itself keeps settling for a few microseconds more, as the bias does,
 and OUTREF follows that last part with its own time constant. After a change of the AGC's state
 there is no fast path: the acquisition onto an overload and back from it is about three time
-constants of OUTREF.
+constants of OUTREF. The same holds when light first appears after the channel has powered up in
+darkness. OUT's mean then steps down by a little more than the half swing at once, and OUTREF
+lags it, so the first bits are sliced with little margin: the design review measured 3.2 mV (tt)
+and 3.8 mV (ss_hot) of centred margin at the limiting amplifier over the first 0.3 us, of an
+inner opening of 110 to 126 mV.
 
 Eyes over the range. The limiting amplifier's eye about zero with the AGC settled on PRBS7, at
 the corners where the range is hardest (rows `li_eye_100u` to `li_eye_1m_width`, at least 40 mV
@@ -202,13 +209,12 @@ and 0.5 UI), and at tt:
 
 | Amplitude | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 100 uA pp | 282.5 mV, 0.925 UI | 272.9 mV, 0.915 UI | 353.5 mV, 0.908 UI | 375.5 mV, 0.930 UI |
-| 300 uA pp | 277.1 mV, 0.907 UI | 275.2 mV, 0.910 UI | 347.2 mV, 0.888 UI | 360.2 mV, 0.896 UI |
-| 1 mA pp | 291.3 mV, 0.961 UI | 284.8 mV, 0.974 UI | 361.7 mV, 0.948 UI | 379.2 mV, 0.945 UI |
+| 100 uA pp | 284.1 mV, 0.924 UI | 276.6 mV, 0.914 UI | 352.0 mV, 0.909 UI | 372.4 mV, 0.932 UI |
+| 300 uA pp | 279.0 mV, 0.909 UI | 278.6 mV, 0.910 UI | 345.5 mV, 0.887 UI | 359.2 mV, 0.899 UI |
+| 1 mA pp | 292.5 mV, 0.964 UI | 289.0 mV, 0.973 UI | 358.7 mV, 0.947 UI | 377.2 mV, 0.948 UI |
 
 The ss_hot and ss_cold figures come from the CI run named above. The tt and ff_cold figures come
-from `signoff sim` runs of the same benches before VCAS was raised by 60 mV, which moved the
-other two corners by under 2.5 mV and 0.005 UI.
+from `signoff sim` runs of the same benches on the same circuit.
 
 The height is least at ss_hot and the width at ss_cold, so CI holds these rows there. Half a UI
 of width leaves the clock the 0.15 UI pp of high-frequency input jitter that SONET and SDH
@@ -277,9 +283,8 @@ silicon.
 
 The specification holds this reading within 5% of the die's own AC mid-band transimpedance (at 10
 MHz), at mean plus three standard deviations over mismatch. Over 300 mismatch samples at each
-corner on the extracted core the reading errs by -1.5% to +3.2% at mean and 3 sigma
-(`runs/test_read_300.md`, recorded before VCAS was raised by 60 mV and not repeated since), and
-by up to +3.5% at the crossing ss, -40 C, 1.71 V with passives low
+corner on the extracted core the reading errs by -1.6% to +3.2% at mean and 3 sigma
+(`runs/test_read_300.md`), and by up to +4.0% at the crossing ss, -40 C, 1.71 V with passives low
 (`runs/crossings.md`, 30 samples). The die is read at 27 C and 1.8 V, so the sort limits take the
 read's error there, over every process and both passive corners (`runs/sort_read.md`).
 
@@ -296,8 +301,8 @@ Derived from `runs/sort_read.md` (11 corners at 27 C and 1.8 V: tt, tt_rlow, tt_
 
 | Quantity | Lower limit | Upper limit |
 |---|---|---|
-| Z_t = (V0 - V1) / 10 uA | 3450 Ohm | 5320 Ohm |
-| V0 (TOUT, AGC held, no step) | 1.04 V | 1.43 V |
+| Z_t = (V0 - V1) / 10 uA | 3490 Ohm | 5300 Ohm |
+| V0 (TOUT, AGC held, no step) | 1.06 V | 1.46 V |
 | ITEST with 100 uA forced | 0.91 V | 1.16 V |
 | TRDY after step 4 | high | |
 
@@ -305,10 +310,10 @@ Guard bands:
 
 - Mismatch beyond the record: at each corner the recorded least and greatest value are widened to the mean plus or minus 4 sigma where that lies further out (30 samples reach about 2 sigma).
 - Tester: a voltmeter within 2 mV on a single reading (V0, ITEST), within 0.5% on the difference V0 - V1 of two readings on one range, and a forced current within 1%, so Z_t is read within 1.5%. The tester's supply is taken as exactly 1.8 V.
-- V0 and ITEST: the widened spread over the corners (1.043 to 1.423 V and 0.914 to 1.158 V), widened by the voltmeter's 2 mV and rounded out to 10 mV.
-- Z_t lower limit: 70 dBOhm (3162 Ohm) divided by the least ratio of a nominal die's transimpedance at an operating extreme to its own at sort (0.9634, at ss_rlow temp=-40 vdd=1.71: 3579 against 3715 Ohm), then raised by the greatest read error (+3.41%) and the tester's 1.5%, rounded up to 10 Ohm. A die read at the limit then holds 70 dBOhm everywhere.
-- Z_t upper limit, a screen for gross faults: the greatest widened read (5235 Ohm) raised by the tester's 1.5%, rounded up to 10 Ohm.
-- Yield: the least widened read of a simulated die (3583 Ohm, 3529 Ohm with the tester's error) lies above the lower limit.
+- V0 and ITEST: the widened spread over the corners (1.067 to 1.450 V and 0.914 to 1.158 V), widened by the voltmeter's 2 mV and rounded out to 10 mV.
+- Z_t lower limit: 70 dBOhm (3162 Ohm) divided by the least ratio of a nominal die's transimpedance at an operating extreme to its own at sort (0.9517, at ss_rlow temp=-40 vdd=1.71: 3509 against 3687 Ohm), then raised by the greatest read error (+3.47%) and the tester's 1.5%, rounded up to 10 Ohm. A die read at the limit then holds 70 dBOhm everywhere.
+- Z_t upper limit, a screen for gross faults: the greatest widened read (5217 Ohm) raised by the tester's 1.5%, rounded up to 10 Ohm.
+- Yield: the least widened read of a simulated die (3558 Ohm, 3505 Ohm with the tester's error) lies above the lower limit.
 <!-- end sort limits -->
 
 ### What a failing die looks like
@@ -324,14 +329,24 @@ Guard bands:
 
 ## Known limits of this version
 
-- Between 100 uA and 1 mA pp the THD at OUT is 11 to 49% over the corners and crossings
-  (`runs/thd_range.md`), because the AGC's native feedback shunt runs saturated and clips the low
-  excursions. The limiting amplifier's eye stays open (at least 273 mV and 0.89 UI). At 2 mA pp
-  the THD is 1.1% at worst over the corners and 1.9% at the crossing ff, 85 C, 1.71 V with
-  passives low. At that crossing and 100 uA pp the integrator keeps a standing error of 7.7 mV.
-- The least phase margin of the TIA loop over 27 AGC states from idle to 3 mA is 45.6 degrees, at
-  ss_hot, against the 50 degrees aimed for. The loop gain at 1 MHz rises to 2.8 to 4.1 times its
-  idle value in the middle of the AGC range (row `loop_gain_ratio`, open).
+- Between 100 uA and 1 mA pp the THD at OUT is 10 to 49% over the corners and crossings
+  (`runs/thd_range.md`), and 44 to 49% at 300 uA pp at ss_cold and ff_cold (row `thd_mid`, open),
+  because the AGC's native feedback shunt runs saturated and clips the low excursions. The
+  limiting amplifier's eye stays open (at least 276 mV and 0.88 UI). At 2 mA pp the THD is 1.1% at
+  worst over the corners and 1.8% at the crossing ff, 85 C, 1.71 V with passives low. At that
+  crossing and 100 uA pp the integrator keeps a standing error of 7.7 mV.
+- The least phase margin of the TIA loop over 27 AGC states from idle to 3 mA is 46.95 degrees,
+  at ss_hot, and at least 46.33 degrees over 30 mismatch samples there (row `pm_mismatch`), against
+  the 50 degrees aimed for. The loop gain at 1 MHz rises to 2.8 to 4.1 times its idle value in the
+  middle of the AGC range (row `loop_gain_ratio`, open), because the feedback shunt's gate is tied
+  to VCTL and the mean photocurrent stands across a saturated shunt there.
+- DC light engages the AGC as a signal would, because the detector reads TIA_OUT's drop under the
+  mean photocurrent as a peak. A small signal on strong DC light is then sliced with little margin
+  (the design review's case F5: 20 uA pp PRBS7 on 1 mA of DC light keeps 1.9 to 2.1 mV of centred
+  margin at the limiting amplifier).
+- While the channel powers up, IN rises above VDD by up to 41 mV (ss_cold and ss, -40 C with
+  passives low; `powerup` bench, 30 samples at each corner and crossing). That forward-biases the
+  pad's ESD diode and the photodiode slightly, which is harmless at that level.
 - The input device keeps at least 50 mV of Vds over Vdsat up to 1 mA of mean light. Past about
   1.5 mA of DC light it leaves saturation.
 - Only the TIA core and the sequencer are drawn. The detector, integrator, bias, buffer and the
@@ -341,5 +356,6 @@ Guard bands:
   against silicon and the real tester before use.
 - 72 consecutive identical digits at 2 mA pp leave 74 to 88% of the slicing margin, under the 90%
   aimed for, because the AGC's control voltage moves over the run (row `cid_overload`, open).
-- OUTREF takes 4.5 to 6.1 us to come back within 10% of the margin after an overload ends, and
-  5.2 to 7.6 us after power-up; a slicer that needs its full margin sooner will see errors.
+- OUTREF takes 4.5 to 6.1 us to come back within 10% of the margin after an overload ends,
+  5.2 to 7.6 us after power-up and 3.4 to 5.6 us after light first appears after a power-up in
+  darkness; a slicer that needs its full margin sooner will see errors.

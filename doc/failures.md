@@ -469,8 +469,24 @@ rises by about 60 mV at tt, which lifts the ones at OUT by 23 mV toward OUTREF; 
 zeros the detector droops by 200 mV and VCTL sags by 48 to 295 mV (`vctl_sag_mv`), which the
 bits after the run see. OUTREF's own move takes 6 to 9% of the margin (`cid_slicer_reference_pct`).
 The row stays on `signoff/pending`. Holding VCTL over the run needs a slower detector decay or
-a slower integrator, and the settling and overshoot rows rest on both, so neither was changed
-here.
+a slower integrator, and the settling and overshoot rows rest on both. Four changes were run
+through `eye_li_ovl` on the extracted core:
+
+| Change | VCTL's sag, ff_cold | Margin kept, ff_cold | Margin kept, tt |
+|---|---|---|---|
+| none | 295 mV | 73.9% | 80.4% |
+| peak capacitor 0.5 to 1 pF (decay halved) | 185 mV | 74.0% | |
+| integrator 8 to 16 pF | 142 mV | 80.9% | |
+| both | 86 mV | 81.9% | |
+| integrator 8 to 32 pF | 67 mV | 85.8% | 88.8% |
+
+A slower detector alone moves VCTL less over the zeros but leaves the margin as it was, because
+the ones' run still lifts VCTL. A slower integrator helps most, yet even four times the capacitor
+(126 by 126 um of MIM) stays under 90%, since OUTREF's own move takes 6 to 9% of the margin there
+and leaves the AGC only 1 to 4%. With 16 pF the AGC still settles within 0.53 us at ff_cold, but
+the eye benches read their eyes 0.8 us after the first bit on the assumption that the AGC has
+settled by 0.45 us. None of the changes was kept, and the row stays open with 73.9 to 87.8% over the
+corners.
 
 ## Sort window for V0 without a run behind it
 The datasheet's sort limits held V0 within 1.15 to 1.50 V, Z_t within 3430 to 5200 Ohm and ITEST
@@ -483,6 +499,11 @@ both lower with fast NMOS and with high resistors, which cut the beta multiplier
 spread of good dies, not a fault. The greatest read, 5130 Ohm at sf with passives high, also sat within 1.4% of
 the old upper Z_t limit, inside a tester's error. The limits are now derived from the record by
 `scripts/sort_limits.py`, with the guard bands stated beside them in the datasheet.
+
+With the buffer's follower narrowed to 160 um (below), V0 rose by up to 11 mV, and 3 of the 330
+samples of the record (1.441 V at most, ss with passives low) lay over the window's 1.43 V. The
+limits were derived again from that record (V0 1.06 to 1.46 V, Z_t 3490 to 5300 Ohm) and the
+record was run once more against them.
 
 The first run of the record held 30 samples at tt only: `signoff` runs a row's samples at the
 typical corner unless the row lists its corners. The rows now list all eleven, and the script
@@ -510,3 +531,76 @@ amplitude (0.28 V within 25%, the agc bench's target), and DET - REF averages wi
 ff, 85 C, 1.71 V with passives low and 100 uA pp, VCTL stops at 0.230 V from 0.6 us on with DET
 7.7 mV above REF on average, so the integrator holds a standing error there rather than settling
 slowly, and settle.py reports that the loop does not regulate.
+
+## A feedback shunt linear with the mean across it: first cuts
+The feedback shunt's gate was moved from VCTL to the DC midpoint of IN and TIA_OUT (two 100 kOhm
+`res_high_po` resistors), with the control added as a current. A `nfet_01v8_lvt` follower on VCTL
+into 100 kOhm sets that current, a PMOS mirror puts it into a resistor string hung from the
+midpoint, and a floating 3 uA offset, sourced into the midpoint and sunk at the far end of the
+string, holds every gate 0.3 to 0.5 V under the midpoint at idle. The shunt is split into native
+segments that turn on in turn, each device centred between two halves of its own series resistor,
+so that its gate also sits at the device's own midpoint. These were hand runs of the `loop` and
+`agc_range` benches on the schematic (`signoff sim --schematic`) and of DC transfer curves with
+VCTL forced, at ss_hot and ss_cold, outside the repository. None was kept.
+
+| Cut | Segments (native, series resistor) | Loop gain over idle | Least margin | Response above its 10 MHz value | Idle at ss_hot |
+|---|---|---|---|---|---|
+| today's fixed-gate shunt | 24 um, none | 2.74 | 48.0 deg | -0.0006 dB | 657 MHz, 74.10 dBOhm |
+| string of four | 1, 4, 8 um on 3, 1.2, 0.5 kOhm; 24 um on none | 1.00 | 60.6 deg | 0.82 dB at 270 uA | |
+| separate gate branches | as above | 1.06 | 57.9 deg | 0.86 dB at 400 uA | |
+| wider devices | 4, 12, 24 um on 3, 1.2, 0.5 kOhm; 24 um on none | 1.02 | 56.4 deg | 0.52 dB (ss_hot), 0.89 dB (ss_cold) | |
+| six, every one with a resistor | 4, 12, 16, 24, 32, 32 um on 3, 1.2, 0.6, 0.4, 0.25, 0.25 kOhm | 1.03 | 52.7 deg | 0.47 dB (ss_cold) | 428 MHz, 73.09 dBOhm |
+
+Every cut keeps the loop gain at or near its idle value over the whole range and lifts the least
+margin by 5 to 13 degrees, which confirms the cause of the rising loop gain. Three faults stopped
+them:
+- The response rises between 10 and 100 MHz. A segment that is turning on runs saturated, because
+  the whole DC drop stands across its device while its resistor carries little current. Its gate
+  then couples to its source far more than to anything else (17.6 fF against 1.4 fF to drain and
+  body for the 24 um device at 700 uA of DC light, ss_cold), and above the gate network's corner
+  (some 200 kOhm on tens of fF, a few MHz) the gate moves with the source, so the segment's signal
+  current falls to a fraction of its low-frequency value. The feedback is weaker above the corner
+  than below it. With the integrator's capacitor made 100 times larger, so that the AGC's own
+  loop takes no part, the rise grew to 1.04 dB, so the AGC loop does not cause it. Lower
+  gate-network resistance (50 kOhm) raised it to 1.14 dB, and 10 fF from each gate to VSS cut it
+  to 0.44 dB, but that is an RC corner in the gate drive. The bench refuses a state whose response
+  rises more than 0.7 dB.
+- Wider and more segments shrink the rise, but 120 um of native devices behind small resistors
+  load IN and cut the idle bandwidth at ss_hot from 657 to 428 MHz on the schematic, under the
+  435 MHz of row bw_stretch before extraction. At the same time the first 4 um segment conducts in
+  weak inversion at idle with only 0.3 V of offset at ss_hot and takes 1 dB off the idle
+  transimpedance. The offset cannot grow much, because the current sink at the end of the string
+  needs its own headroom under a midpoint of 0.7 V.
+- The mid-range THD falls but stays far over 5%: 25.8% at 300 uA pp at ss_cold against 48.8% today
+  (`agc_range`), and 15 to 16% from 100 to 300 uA pp at ss_hot in the DC transfer curves against 28
+  to 32%. Each segment passes through that saturated, weak-inversion start while it still carries
+  a large share of the feedback current.
+
+Native source followers between the string and the gates, which bring each gate's impedance down
+to about 4 kOhm, made it worse: least margin 29.5 degrees at ss_hot, loop gain 1.24 times idle and
+a response rising 3.7 dB. The string's own nodes are held by their capacitance above 100 to
+200 MHz, so the buffered gates stop following the midpoint there and the segments act as
+transconductances again. Taking the midpoint from the feedback resistor's own centre tap
+(1.25 kOhm) with a 10 kOhm string and ten times the currents, so that the gates follow the true
+midpoint up to about 1 GHz, was worse still: least margin 38.7 to 39.4 degrees at ss_hot and a
+response rising 2.6 to 2.9 dB. A saturated segment whose gate follows the midpoint acts as a
+transconductance of half its gm from TIA_OUT, which is the fault that the midpoint gate was meant
+to remove, while with a high-impedance gate its gate-source capacitance removes that
+transconductance above the corner and leaves the shelf. Either way the fault is the saturated
+start of each segment, which lasts until its device is no larger than its resistor, so it carries
+up to half its final conductance while saturated. Many more segments in a ratio near 1, each
+with a resistor large against the effective feedback resistance at its turn-on, are the next
+design to try, with the native microns they add on IN counted against the idle bandwidth.
+
+## Phase margin without room for mismatch
+With 30 mismatch samples at ss_hot and seven DC-light states from 100 to 330 uA (`loop_mc`), the
+least phase margin of the TIA loop was 44.92 degrees in sample 13 (44.92 to 46.47 degrees), under
+the specification's 45, while the nominal devices gave 45.56. The margin is thin because the
+saturated feedback shunt multiplies the loop gain in that range (above). The output buffer's
+follower is part of TIA_OUT's load, so it was narrowed from 200 to 160 um: the nominal margin at
+ss_hot rises to 46.95 degrees and the least over the 30 samples to 46.33 (row pm_mismatch). At
+140 um the margin rose 2.7 degrees on the schematic, but the test read at ss, -40 C with passives
+low reached 4.24% at mean plus three sigma against 3.18% at 200 um and 3.74% at 160 um on the
+schematic, too near the 5% of row test_read. With 160 um the extracted core reads 4.0% there
+(crossings), the input noise at ss_hot rises from 77.7 to 78.7 nA, and the bandwidth there falls
+from 592 to 580 MHz.

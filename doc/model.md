@@ -196,6 +196,6 @@ run):
 `model_agc.csv` in `runs/model_sweep.md`. `signoff sim` judges every row at the corner it runs,
 so the record also judges row `model_bw` at the three corners where the sign-off does not.
 
-The finer steps give 3.10 mA pp at tt and ss_cold, each the last state below the null, 2.27 mA pp
-at ss_hot (dynamic range 33.6 dB), where the headroom sets it, and 3.73 mA pp at ff_cold. Every
-corner meets row model_bw in the record, within 2.3%.
+The finer steps give an overload of 3.17 mA pp at tt, 2.07 mA pp at ss_hot (dynamic range
+33.2 dB), 3.09 mA pp at ss_cold and 4.49 mA pp at ff_cold. Every corner meets row model_bw in the
+record, within 2.1%.
