@@ -95,31 +95,31 @@ noise, clock jitter, and mismatch.
 
 ## Figures
 
-From the model bench of the CI run of commit 22e1076 (`signoff run signoff/preamp.toml`), on the
+From the model bench of the CI run of commit e5d4bda (`signoff run signoff/preamp.toml`), on the
 drawn core's extraction, with the 16 AGC states of the CI bench. Row `model_bw` is judged at tt alone, and
 row `dr_stretch` is a stretch row.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | A0 | 20.5 | 21.2 | 23.4 | 18.4 |
-| Output pole, second pole (MHz) | 822, 2227 | 647, 1963 | 657, 2531 | 1084, 3191 |
+| Output pole, second pole (MHz) | 809, 2474 | 639, 2185 | 650, 2826 | 1064, 3533 |
 | R_F (kOhm) | 5.00 | 5.79 | 5.50 | 4.21 |
 | C_f (fF) | 13.2 | 12.7 | 13.0 | 14.7 |
 | C_in (pF) | 1.177 | 1.178 | 1.175 | 1.173 |
-| Buffer gain, pole (MHz) | 0.919, 1208 | 0.916, 1028 | 0.925, 1108 | 0.923, 1473 |
-| Mid-band Z_t (dBOhm) | 72.83 | 74.09 | 73.77 | 71.34 |
-| Bandwidth, model (MHz) | 676.0 | 596.3 | 660.4 | 708.3 |
-| Bandwidth, transistors (MHz) | 665.5 | 592.2 | 649.8 | 694.7 |
-| Bandwidth error (`bw_err_pct`) | +1.6% | +0.7% | +1.6% | +2.0% |
+| Buffer gain, pole (MHz) | 0.915, 1149 | 0.910, 976 | 0.917, 1063 | 0.919, 1398 |
+| Mid-band Z_t (dBOhm) | 72.79 | 74.04 | 73.70 | 71.30 |
+| Bandwidth, model (MHz) | 661.7 | 584.3 | 648.2 | 693.2 |
+| Bandwidth, transistors (MHz) | 651.4 | 580.1 | 638.6 | 679.2 |
+| Bandwidth error (`bw_err_pct`) | +1.6% | +0.7% | +1.5% | +2.0% |
 | OUTREF pole (MHz) | 0.0879 | 0.0690 | 0.0734 | 0.1157 |
 | OUTREF time constant (`outref_tau_us`) | 1.81 us | 2.31 us | 2.17 us | 1.38 us |
-| 72-digit margin (`cid_margin_pct`) | 93.8% | 95.6% | 95.0% | 92.0% |
-| Input noise in the receive band (nA rms) | 76.8 | 80.1 | 63.3 | 71.0 |
-| Sensitivity (uA pp) | 0.93 | 0.97 | 0.76 | 0.87 |
-| Sensitivity (dBm) | -31.7 | -31.5 | -32.6 | -32.0 |
+| 72-digit margin (`cid_margin_pct`) | 93.8% | 95.5% | 94.9% | 92.4% |
+| Input noise in the receive band (nA rms) | 78.8 | 81.2 | 64.1 | 74.2 |
+| Sensitivity (uA pp) | 0.96 | 0.98 | 0.77 | 0.91 |
+| Sensitivity (dBm) | -31.6 | -31.5 | -32.5 | -31.8 |
 | Overload (mA pp) | 3.15 | 2.08 | 3.09 | 4.50 |
 | Overload (dBm) | +3.6 | +1.8 | +3.5 | +5.1 |
-| Dynamic range (`dr_db`) | 35.3 dB | 33.3 dB | 36.1 dB | 37.1 dB |
+| Dynamic range (`dr_db`) | 35.2 dB | 33.3 dB | 36.0 dB | 36.9 dB |
 
 The model reads 0.7% to 2.0% fast at AGC idle. Most of what is left comes from the input node,
 whose conductance rises with the square of frequency (from 236 uS at 10 MHz to 494 uS at 1 GHz
