@@ -588,9 +588,14 @@ transconductance of half its gm from TIA_OUT, which is the fault that the midpoi
 to remove, while with a high-impedance gate its gate-source capacitance removes that
 transconductance above the corner and leaves the shelf. Either way the fault is the saturated
 start of each segment, which lasts until its device is no larger than its resistor, so it carries
-up to half its final conductance while saturated. Many more segments in a ratio near 1, each
-with a resistor large against the effective feedback resistance at its turn-on, are the next
-design to try, with the native microns they add on IN counted against the idle bandwidth.
+up to half its final conductance while saturated. Low-threshold segments (`nfet_01v8_lvt`,
+L = 0.15 um), which are off at the midpoint without any offset, kept the idle bandwidth (643 MHz at
+ss_hot) but raised the loop gain to 1.16 to 1.54 times idle and the response by 1.8 dB at ss_cold,
+and at ss_hot the load shunt took A0 down before the segments turned on, so the closed loop fell
+to 276 MHz at 70 uA of DC light. Many more segments in a ratio near 1, each with a resistor large
+against the effective feedback resistance at its turn-on, are the next design to try, with the
+devices they add on IN counted against the idle bandwidth and the load shunt's onset matched to
+theirs.
 
 ## Phase margin without room for mismatch
 With 30 mismatch samples at ss_hot and seven DC-light states from 100 to 330 uA (`loop_mc`), the
