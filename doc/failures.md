@@ -546,7 +546,7 @@ VCTL forced, at ss_hot and ss_cold, outside the repository. None was kept.
 | Cut | Segments (native, series resistor) | Loop gain over idle | Least margin | Response above its 10 MHz value | Idle at ss_hot |
 |---|---|---|---|---|---|
 | today's fixed-gate shunt | 24 um, none | 2.74 | 48.0 deg | -0.0006 dB | 657 MHz, 74.10 dBOhm |
-| string of four | 1, 4, 8 um on 3, 1.2, 0.5 kOhm; 24 um on none | 1.00 | 60.6 deg | 0.82 dB at 270 uA | |
+| string of four | 1, 4, 8 um on 3, 1.2, 0.5 kOhm; 24 um on none | 1.00 | 60.6 deg | 0.82 dB at 330 uA | |
 | separate gate branches | as above | 1.06 | 57.9 deg | 0.86 dB at 400 uA | |
 | wider devices | 4, 12, 24 um on 3, 1.2, 0.5 kOhm; 24 um on none | 1.02 | 56.4 deg | 0.52 dB (ss_hot), 0.89 dB (ss_cold) | |
 | six, every one with a resistor | 4, 12, 16, 24, 32, 32 um on 3, 1.2, 0.6, 0.4, 0.25, 0.25 kOhm | 1.03 | 52.7 deg | 0.47 dB (ss_cold) | 428 MHz, 73.09 dBOhm |
