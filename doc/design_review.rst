@@ -288,7 +288,7 @@ failing case, its severity, the fix in the design and the bench, row or test tha
      - The mean photocurrent stands across a feedback shunt whose gate is tied to a
        ground-referred VCTL, so it runs saturated, multiplies the feedback factor and clips the
        low excursions.
-     - Not mended. Nine cuts of a segmented shunt gated at the midpoint of IN and TIA_OUT were
+     - Not mended. Ten cuts of a segmented shunt gated at the midpoint of IN and TIA_OUT were
        run. They brought the loop gain to 1.00 to 1.54 times idle, and every one broke another
        row or rule, because every segment starts saturated (``doc/failures.md``).
      - ``loop`` (row loop_gain_ratio, pending); ``agc_mid`` (row thd_mid, pending);

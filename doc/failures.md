@@ -578,9 +578,9 @@ them:
 
 Native source followers between the string and the gates, which bring each gate's impedance down
 to about 4 kOhm, made it worse: least margin 29.5 degrees at ss_hot, loop gain 1.24 times idle and
-a response rising 3.7 dB. The string's own nodes are held by their capacitance above 100 to
-200 MHz, so the buffered gates stop following the midpoint there and the segments act as
-transconductances again. Taking the midpoint from the feedback resistor's own centre tap
+a response rising 3.7 dB. The likely cause is that the string's own nodes are held by their
+capacitance above 100 to 200 MHz, so that the buffered gates stop following the midpoint there and
+the segments act as transconductances again. Taking the midpoint from the feedback resistor's own centre tap
 (1.25 kOhm) with a 10 kOhm string and ten times the currents, so that the gates follow the true
 midpoint up to about 1 GHz, was worse still: least margin 38.7 to 39.4 degrees at ss_hot and a
 response rising 2.6 to 2.9 dB. A saturated segment whose gate follows the midpoint acts as a
@@ -592,10 +592,16 @@ up to half its final conductance while saturated. Low-threshold segments (`nfet_
 L = 0.15 um), which are off at the midpoint without any offset, kept the idle bandwidth (643 MHz at
 ss_hot) but raised the loop gain to 1.16 to 1.54 times idle and the response by 1.8 dB at ss_cold,
 and at ss_hot the load shunt took A0 down before the segments turned on, so the closed loop fell
-to 276 MHz at 70 uA of DC light. Many more segments in a ratio near 1, each with a resistor large
-against the effective feedback resistance at its turn-on, are the next design to try, with the
-devices they add on IN counted against the idle bandwidth and the load shunt's onset matched to
-theirs.
+to 276 MHz at 70 uA of DC light. Nine native segments with resistors from 5 kOhm down to 220 Ohm
+in steps of about 1.5, each device sized so that it matches its resistor at an overdrive near
+0.12 V, kept the response flat enough (0.38 dB at ss_hot, 0.47 dB at ss_cold), the least margin at
+54.7 to 58.2 degrees and the loop gain at 1.02 to 1.03 times idle. Their 125 um of native devices
+still cut the idle bandwidth at ss_hot to 408 MHz and the idle transimpedance by 0.8 dB. With the
+idle offset deepened to about 0.55 V the transimpedance came back to within 0.4 dB but the
+bandwidth fell further, to 396 MHz, so the loss is the devices' capacitance, coupled across R_F
+through their high-impedance gates, and not conduction at idle. A shunt of that kind needs its
+gates held at low impedance while it is off, or far fewer native microns, before it can keep the
+idle bandwidth.
 
 ## Phase margin without room for mismatch
 With 30 mismatch samples at ss_hot and seven DC-light states from 100 to 330 uA (`loop_mc`), the
