@@ -28,8 +28,8 @@ xdut in gate out outref tout itest inj_en agc_hold vdd 0 channel
 iph k photo dc 0
 
 * Seven DC-light states from 100 to 330 uA. Over the loop bench's 27 states the least margin at
-* ss_hot, the corner where it is least, falls between 150 and 270 uA (45.6 deg at 180 and 220 uA,
-* against 48.4 deg at 80 uA and 48.5 deg at 500 uA), where the feedback shunt runs saturated and
+* ss_hot, the corner where it is least, falls between 150 and 270 uA (46.95 deg at 180 and 220 uA,
+* against 49.7 deg at 80 uA and 49.9 deg at 500 uA), where the feedback shunt runs saturated and
 * the loop gain peaks. The states bracket that region and leave out idle and the top of the
 * range. About 12 s of CPU a sample at ss_hot.
 .control

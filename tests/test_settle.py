@@ -32,12 +32,16 @@ def pwl(points, stop=5e-6, step=1e-9):
     return time, np.interp(time, *zip(*points))
 
 
+def exponential_step(sign, tau=0.2e-6, start=0.5e-6):
+    time = np.arange(0.0, 4e-6, 1e-9)
+    return time, 0.2 + sign * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+
+
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_exponential_step(tmp_path, sign):
     print(f"first-order step of {sign:+g} V, tau 0.2 us, from 0.5 us")
-    tau, start = 0.2e-6, 0.5e-6
-    time = np.arange(0.0, 4e-6, 1e-9)
-    value = 0.2 + sign * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    tau = 0.2e-6
+    time, value = exponential_step(sign, tau)
     code, figures, _ = measure(write(tmp_path / "vctl.txt", time, value), "--start", "0.5u",
                                "--window", "0.5u")
     assert code == 0
@@ -178,9 +182,8 @@ def test_garbled_file_fails(tmp_path):
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_drift_settled(tmp_path, sign):
     print(f"first-order step of {sign:+g} V, tau 0.2 us, from 0.5 us, with the drift guard")
-    tau, start = 0.2e-6, 0.5e-6
-    time = np.arange(0.0, 4e-6, 1e-9)
-    value = 0.2 + sign * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    tau = 0.2e-6
+    time, value = exponential_step(sign, tau)
     code, figures, message = measure(write(tmp_path / "vctl.txt", time, value), "--start", "0.5u",
                                      "--window", "0.5u", "--drift")
     assert code == 0
