@@ -603,6 +603,64 @@ through their high-impedance gates, and not conduction at idle. A shunt of that 
 gates held at low impedance while it is off, or far fewer native microns, before it can keep the
 idle bandwidth.
 
+## A feedback shunt linear with the mean across it: hybrid cuts
+A second set of cuts kept the first six segments of the nine-segment cut (native, 2, 3, 4, 8, 8
+and 12 um on 5, 3.3, 2.2, 1.5, 1 and 0.68 kOhm, each device centred between the halves of its
+resistor, gates on one resistor string hung from the midpoint of IN and TIA_OUT) and handed the
+top of the range to an unsegmented native device whose gate is the source of the control
+transconductor (an `nfet_01v8_lvt` follower on VCTL into R_t), so that it turns on only once
+VCTL stands some 0.5 V above the segments' range. The load shunt stayed the native follower on
+VCTL. These were hand runs of the `loop`, `ac`, `agc`, `agc_mid`, `noise` and `onset` benches on
+the schematic (`signoff sim --schematic`), outside the repository; none was kept.
+
+| Cut | Change | Loop gain over idle | Least margin | Response above its 10 MHz value |
+|---|---|---|---|---|
+| VCTL on the top device | 24 um top device gated by VCTL | 1.93 to 2.19 (ss_hot) | 48.9 deg | 0.02 dB |
+| top device on the follower's source | 32 um top device, R_t 50 kOhm | 1.22 (ss_hot), 1.14 (ss_cold) | 60.4 to 60.7 deg | 0.87 to 0.94 dB |
+| string steps of about 50 mV, load shunt 12 um | string 20 kOhm a step at about 2.5 uA | 1.00 (ss_hot, tt), 1.02 (ss_cold), 1.19 (ff_cold) | 61.8 to 75.2 deg | at most 0.61 dB |
+| slower control, R_t 70 kOhm | as above | 1.00 (ss_hot, tt, ff_cold), 1.02 (ss_cold) | 61.7 to 75.3 deg | 0.78 dB at ss_hot, over the bench's 0.7 |
+| gate network halved | R_g 50 kOhm, string 10 kOhm a step, string current doubled, midpoint resistors 60 kOhm, R_t 35 kOhm | 1.00 (tt, ff_cold), 1.01 (ss_hot), 1.02 (ss_cold) | 57.7 to 75.6 deg | at most 0.62 dB |
+
+The last cut is the nearest so far. Its least margin at the nominal devices is 57.7 degrees at
+ss_hot (46.95 today), its response stays under the bench's 0.7 dB, and the loop gain no longer
+rises in the middle of the range. It still fails in five ways:
+- The loop gain over idle reads 1.01 to 1.02 in the states below the AGC's onset (10 to 50 uA)
+  at ss_cold, and 1.01 at ss_hot, so row loop_gain_ratio is still missed. Today's shunt reads the
+  same 1.01 to 1.02 there on the schematic at ss_cold: the DC light lowers TIA_OUT, the load
+  resistor's current rises (124 uA at 40 uA of light), and the input device's current and gm rise
+  with it (1.85 to 2.05 mA, gm up 5%). So below the onset the stage's own gain rises, and no
+  feedback shunt can hold that state at 1; the row needs a change in the gain stage as well.
+- THD at 300 uA pp (`agc_mid`) is 20.1% at ss_cold and 18.3% at ff_cold, against 44.0 to 48.6%
+  today and the 5% of row thd_mid. Static transfer curves at ss_cold give 16 to 22% from 100 to
+  300 uA pp and under 6.3% from 500 uA pp up.
+- The AGC's onset margin (`onset`, ss_hot) falls to -44 to -29 uA: below the onset the DC drop
+  across the shunt (0.13 to 0.19 V at 25 to 40 uA) brings the native segments into weak
+  inversion, so the gain at full gain falls by 10% before the AGC acts. With the string's
+  current raised by a third (the top gate 0.23 V under the midpoint at idle, the others 23 mV a
+  step lower) it moved only to -42 to -26 uA: at 40 uA of light the six segments still carry
+  0.8 to 1.3 uA each, 5.7 uA in all. The string's current sink sits at the
+  string's lowest gate, whose headroom at ss_cold (midpoint near 0.64 V at the onset) limits the
+  offset to about 0.5 V.
+- At 2 mA pp the `agc` bench does not regulate at ss_hot or ss_cold (mean error -10.7 mV), because
+  the top device's gate, the follower's source, stands an `nfet_01v8_lvt` gate-source voltage
+  below VCTL, which leaves the top device too little overdrive within VCTL's range.
+- The idle transimpedance at ss_hot falls from 74.05 to 73.22 dBOhm (the two 60 kOhm midpoint
+  resistors across R_F, and the segments' weak conduction) and the idle bandwidth from 638 to
+  574 MHz. Both rows are still met (70 dBOhm, 435 MHz before extraction), and the noise at ss_hot
+  reads 79.6 nA against 100.
+
+What the cuts showed: the load shunt, referred to TIA_OUT, moves with the DC drop, while the
+segments' control is referred to ground and their gates to the midpoint, so at ff_cold the load
+shunt acted first (closed-loop bandwidth 275 to 314 MHz at 90 to 100 uA, and the bench's 300 MHz
+floor was crossed with a 16 um load shunt) and the loop gain then rose to 1.19 while the
+segments caught up. A slower control (larger R_t) put the two back in step at every corner run.
+A load shunt with its gate on the string instead of VCTL follows the midpoint's signal, loses
+half of its effect on A0, and let the loop gain rise to 1.8 to 2.5 times idle. Halving the gate
+network's resistance, with the string's current doubled to keep its voltages, brought the
+response at ss_hot back under the bench's 0.7 dB (0.78 to 0.62 dB). Tying the segments'
+bodies to their own sources, possible only in the simulation, moved the ff_cold loop gain from
+1.19 to 1.13 only, so the native devices' body effect is not the main cause of the rise.
+
 ## Phase margin without room for mismatch
 With 30 mismatch samples at ss_hot and seven DC-light states from 100 to 330 uA (`loop_mc`), the
 least phase margin of the TIA loop was 44.92 degrees in sample 13 (44.92 to 46.47 degrees), under
