@@ -290,12 +290,12 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        low excursions.
      - Not mended. Ten cuts of a segmented shunt gated at the midpoint of IN and TIA_OUT were
        run. They brought the loop gain to 1.00 to 1.54 times idle, and every one broke another
-       row or rule, because every segment starts saturated (``doc/failures.md``). The best of five hybrid
-       cuts (six segments, with the top of the range on a device gated from the control
-       follower's source) then reached 1.00 to 1.02 times idle and 57.7 degrees on the schematic,
-       but missed the AGC's onset margin, the regulation at 2 mA pp and row thd_mid; the 1.01 to
-       1.02 left lies below the AGC's onset at ss_cold, where the stage's own gain rises with DC
-       light with today's shunt as well.
+       row or rule, because every segment starts saturated (``doc/failures.md``). Two later rounds
+       of hybrid cuts reached 1.00 to 1.02 times idle and 57.6 degrees or more on the schematic;
+       the nearest meets the loop, AGC and onset rows at tt, ss_hot and ss_cold, but not at
+       ff_cold (closed loop at 231 MHz at the onset, THD 7.7% at 2 mA pp), and leaves THD at
+       300 uA pp at 22 to 23%. The 1.01 to 1.02 left lies below the AGC's onset at ss_cold,
+       where the stage's own gain rises with DC light with today's shunt as well.
      - ``loop`` (row loop_gain_ratio, pending); ``agc_mid`` (row thd_mid, pending);
        ``make thd-range``.
    * - F3

@@ -621,7 +621,7 @@ the schematic (`signoff sim --schematic`), outside the repository; none was kept
 | slower control, R_t 70 kOhm | as above | 1.00 (ss_hot, tt, ff_cold), 1.02 (ss_cold) | 61.7 to 75.3 deg | 0.78 dB at ss_hot, over the bench's 0.7 |
 | gate network halved | R_g 50 kOhm, string 10 kOhm a step, string current doubled, midpoint resistors 60 kOhm, R_t 35 kOhm | 1.00 (tt, ff_cold), 1.01 (ss_hot), 1.02 (ss_cold) | 57.7 to 75.6 deg | at most 0.62 dB |
 
-The last cut is the nearest so far. Its least margin at the nominal devices is 57.7 degrees at
+The last cut of this set came nearest. Its least margin at the nominal devices is 57.7 degrees at
 ss_hot (46.95 today), its response stays under the bench's 0.7 dB, and the loop gain no longer
 rises in the middle of the range. It still fails in five ways:
 - The loop gain over idle reads 1.01 to 1.02 in the states below the AGC's onset (10 to 50 uA)
@@ -660,6 +660,45 @@ network's resistance, with the string's current doubled to keep its voltages, br
 response at ss_hot back under the bench's 0.7 dB (0.78 to 0.62 dB). Tying the segments'
 bodies to their own sources, possible only in the simulation, moved the ff_cold loop gain from
 1.19 to 1.13 only, so the native devices' body effect is not the main cause of the rise.
+
+A second round of hand runs (`loop` at tt, ss_hot, ss_cold and ff_cold, `agc` at ss_hot and
+ss_cold, `onset` at ss_hot, the same schematic flow) replaced the top device by a seventh,
+unresistored 16 um native segment on the string, its gate buffered by a native follower, and moved
+the load shunt's gate from VCTL to VCTL less a native follower and an 11 kOhm drop at about 17 uA.
+The string's offset was deepened (top gate 0.46 V under the midpoint at idle at ss_hot, steps of
+16 mV, 0.1 V before the last segment). That cut is the nearest so far:
+- loop gain over idle 1.00 at ss_hot and tt, 1.01 at ss_cold (below the onset, as above); least
+  margin 57.6 to 59.9 degrees; response at most 0.59 dB above its 10 MHz value;
+- at 2 mA pp, THD 2.47% and 3.22%, overshoot 3.6% and 9.6%, settling 0.64 and 0.78 us, VCTL
+  headroom 480 and 460 mV (ss_hot, ss_cold);
+- onset margin 0.05 to 6.85 uA over 30 samples at ss_hot (met, with no room);
+- idle Z_t 73.74 dBOhm and bandwidth 590 MHz at ss_hot, noise 78.1 nA.
+
+It fails at ff_cold: at the onset state (100 uA of DC light) the closed-loop bandwidth falls to
+231 MHz, under the loop bench's 300 MHz, and at 2 mA pp THD reads 7.7% and overshoot 13.2%. THD at
+300 uA pp stays at 22 to 23% (ss_cold, ff_cold). What the round showed:
+- Buffering the unresistored segment's gate took the response rise from 0.8 to 1.1 dB down to
+  under 0.5 dB, as the gate no longer carries the device's gate-source capacitance.
+- The offset decides the onset margin: -42 uA with the top gate 0.23 V under the midpoint, -15 uA
+  at 0.35 V, +0.05 uA at 0.47 V. The small-signal conductance of a native segment in weak
+  inversion (its gm/2 with the gate on the midpoint) is two to three times its current over its
+  voltage, so the gain at full gain falls long before the segments carry much of the light. The
+  string's lowest node then sits near 0.1 V at ss_hot, at the limit of its current sink.
+- The top segment's size trades THD at 2 mA pp against the integrator's headroom (offsets of 0.3
+  to 0.4 V): 32 um gave 9.3
+  and 14.6% (ss_hot, ss_cold), 20 um 4.5 and 7.6%, 16 um 3.4 and 4.8%, and 12 um no longer
+  regulated 2 mA pp at ss_hot.
+- No single drop for the load shunt's gate serves both cold corners: 13 kOhm leaves the ff_cold
+  dip, 16 kOhm lets the loop gain at ss_cold rise to 1.74 times idle. The load shunt, a follower
+  on TIA_OUT, turns on at TIA_OUT's absolute level plus two native thresholds (its own and its
+  gate follower's), while the segments' control turns on at one lvt threshold; IN, and with it
+  TIA_OUT, stands 56 mV lower at ff_cold than at ss_cold, and the native threshold 0.1 V lower.
+  Returning the control follower's resistor to a replica of IN's level (a diode-connected
+  `nfet_01v8_lvt`) flipped the mismatch (the segments then led at ff_cold, 1.58 times idle), and
+  the two retunes of it tried lost the regulation at 2 mA pp.
+- A control current made floating (a matching sink at the midpoint) kept TIA_OUT's idle level
+  with a native control follower, which conducts at idle, but took away the rise of the midpoint
+  that had added to the gates' range, and 2 mA pp no longer regulated.
 
 ## Phase margin without room for mismatch
 With 30 mismatch samples at ss_hot and seven DC-light states from 100 to 330 uA (`loop_mc`), the
