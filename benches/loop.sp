@@ -27,6 +27,21 @@ xdut in gate out outref tout itest inj_en agc_hold vdd 0 channel
 * AGC states from DC photocurrent, with the AGC loop closed
 iph k photo dc 0
 
+* VCTL held for the loop's AC runs. Each state's operating point is found with the AGC loop
+* closed; for the AC runs VCTL is then tied through 1 Ohm to a source at the value it settled
+* to, so the operating point is unchanged and the runs see the TIA loop alone. With VCTL free,
+* DC light keeps the detector's follower in conduction, and the path from TIA_OUT through the
+* detector, the integrator and VCTL back into the shunts adds the AGC loop's own gain to Tian's
+* return ratio at 1 MHz, and about 2 dB near 3 MHz to the closed-loop response, which is the
+* AGC loop and not the TIA loop that rows pm and loop_gain_ratio judge. With the fixed-gate shunt
+* on the extracted core the largest ratio read 2.79 to 4.09 free and reads 2.08 to 2.56 held;
+* the least margin moved by under 0.03 deg at every corner and crossing, the AGC loop being far
+* below 100 MHz.
+* The tie reaches the channel's VCTL net by its flattened name, xdut.vctl; between AC runs the
+* tie is 1 TOhm, under 2 pA at VCTL's highest.
+vctl_hold ctl_hold 0 dc 0
+rctl_hold ctl_hold xdut.vctl 1e12
+
 * Saturation sense: one finger of the input device, outside the channel, set to the gate and
 * drain voltages of each state. Its Vdsat is the input device's, which the extracted core's
 * renumbered fingers do not give by name.
@@ -51,6 +66,7 @@ while state < 27
   let gate_state = v(gate)
   let drain_state = v(xdut.xcore.xgain_drain)
   print vctl_state
+  set vctl_volts = "$&vctl_state"
   set drain_volts = "$&drain_state"
   alter vsense_gate dc = $&gate_state
   alter vsense_drain dc = $&drain_state
@@ -64,6 +80,8 @@ while state < 27
     let vds_margin_past_mv = headroom_mv
     print vds_margin_past_mv
   end
+  alter vctl_hold dc = $vctl_volts
+  alter rctl_hold = 1
   alter @vprobe[acmag] = 1
   alter @iprobe[acmag] = 0
   ac dec 40 1meg 20g
@@ -72,6 +90,7 @@ while state < 27
   alter @iprobe[acmag] = 1
   ac dec 40 1meg 20g
   wrdata tian_i{$idx}.txt v(in) i(vprobe) v(out)
+  alter rctl_hold = 1e12
   let state = state + 1
 end
 .endc

@@ -295,7 +295,10 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        the nearest meets the loop, AGC and onset rows at tt, ss_hot and ss_cold, but not at
        ff_cold (closed loop at 231 MHz at the onset, THD 7.7% at 2 mA pp), and leaves THD at
        300 uA pp at 22 to 23%. The 1.01 to 1.02 left lies below the AGC's onset at ss_cold,
-       where the stage's own gain rises with DC light with today's shunt as well.
+       where the stage's own gain rises with DC light with today's shunt as well. The loop bench
+       had also been counting the AGC loop's own gain at 1 MHz (VCTL free with DC light); it now
+       holds VCTL at each state's settled value for its AC runs, which leaves the margin as it was
+       and reads today's shunt at 2.08 to 2.56 times idle (2.79 to 4.09 free).
      - ``loop`` (row loop_gain_ratio, pending); ``agc_mid`` (row thd_mid, pending);
        ``make thd-range``.
    * - F3

@@ -119,7 +119,7 @@ Every row of the specification is met, the two stretch rows too. Three of the pr
 are open and stand in `signoff/pending`, which CI prints, beside the linear feedback shunt and the
 channel's layout that are not built yet. The feedback shunt's gate is tied to VCTL, so in the
 middle of the AGC range the mean photocurrent stands across a saturated shunt (`doc/failures.md`).
-There the TIA's loop gain at 1 MHz rises to 2.8 to 4.1 times its idle value (row loop_gain_ratio),
+There the TIA's loop gain at 1 MHz, with VCTL held, rises to 2.1 to 2.6 times its idle value (row loop_gain_ratio),
 and the THD at 300 uA pp is 44 to 49% at ss_cold and ff_cold (row thd_mid). Over 100 uA to 1 mA pp
 it is 10 to 49% at every corner and crossing (`make thd-range`, `runs/thd_range.md`), where the
 limiting amplifier's eye still opens at least 276 mV and 0.88 UI. The THD at 2 mA pp is 1.1% at

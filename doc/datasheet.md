@@ -337,8 +337,8 @@ Guard bands:
   crossing and 100 uA pp the integrator keeps a standing error of 7.7 mV.
 - The least phase margin of the TIA loop over 27 AGC states from idle to 3 mA is 46.95 degrees,
   at ss_hot, and at least 46.33 degrees over 30 mismatch samples there (row `pm_mismatch`), against
-  the 50 degrees aimed for. The loop gain at 1 MHz rises to 2.8 to 4.1 times its idle value in the
-  middle of the AGC range (row `loop_gain_ratio`, open), because the feedback shunt's gate is tied
+  the 50 degrees aimed for. The TIA's loop gain at 1 MHz, with VCTL held, rises to 2.1 to 2.6 times
+  its idle value in the middle of the AGC range (row `loop_gain_ratio`, open), because the feedback shunt's gate is tied
   to VCTL and the mean photocurrent stands across a saturated shunt there.
 - DC light engages the AGC as a signal would, because the detector reads TIA_OUT's drop under the
   mean photocurrent as a peak. A small signal on strong DC light is then sliced with little margin

@@ -712,3 +712,25 @@ low reached 4.24% at mean plus three sigma against 3.18% at 200 um and 3.74% at 
 schematic, too near the 5% of row test_read. With 160 um the extracted core reads 4.0% there
 (crossings), the input noise at ss_hot rises from 77.7 to 78.7 nA, and the bandwidth there falls
 from 592 to 580 MHz.
+
+## The loop-gain ratio read with the AGC loop inside it
+Cause: the `loop` bench finds each DC-light state with the AGC loop closed and then ran its AC
+runs with VCTL free. With DC light the AGC regulates, and a small signal at 1 MHz still passes
+its path from TIA_OUT through the detector, the integrator and VCTL back into the shunts; Tian's
+probe between IN and the input device's gate opens that path together with the TIA loop. Row loop_gain_ratio, the TIA's own gain over its idle value, read the
+sum. Hand runs of the bench at the four corners with a 1 uF capacitor from VCTL to ground
+(schematic, today's shunt) gave 2.05 to 2.53 times idle against 2.74 to 4.03 free, the same least
+margin within 0.02 degrees, and a closed-loop response flat from 1 to 10 MHz where the free one
+rose by 1.5 to 2 dB near 3 MHz (ss_cold, 100 to 500 uA of DC light). With one segmented cut (load shunt's gate on the
+string) the free reading at ff_cold was 3.89 times idle against 1.08 held, and the earlier rounds'
+load-shunt drops had in part been cancelling that path (the load shunt on VCTL acts on TIA_OUT with the opposite sign),
+which is why no one drop served both cold corners.
+
+Fix: the bench now ties VCTL, for its AC runs only, through 1 Ohm to a source at the value each
+state settled to (1 TOhm between runs). The operating point is unchanged (TIA_OUT within 1 uV in
+all 27 states at ss_hot), the least margin on the extracted core moves by under 0.03 degrees at
+every corner and crossing (46.94 degrees at ss_hot), and the row reads 2.08 to 2.56 times idle at
+the corners and 1.96 to 2.60 at the crossings on the extracted core (2.79 to 4.09 and 3.29 to
+3.53 free), still missed. The limit is unchanged. The AGC's own
+resonance with DC light is not judged by this bench; rows agc_settle, agc_overshoot and
+cid_overload judge the AGC loop.
