@@ -298,7 +298,9 @@ failing case, its severity, the fix in the design and the bench, row or test tha
        where the stage's own gain rises with DC light with today's shunt as well. The loop bench
        had also been counting the AGC loop's own gain at 1 MHz (VCTL free with DC light); it now
        holds VCTL at each state's settled value for its AC runs, which leaves the margin as it was
-       and reads today's shunt at 2.08 to 2.56 times idle (2.79 to 4.09 free).
+       and reads today's shunt at 2.08 to 2.56 times idle (2.79 to 4.09 free). A third round,
+       read that way, holds 1.00 at ss_hot, tt and ff_cold with every gate buffered and the load
+       shunt on the string, but misses THD at 2 mA pp at ss_hot (6.1%) and the onset margin.
      - ``loop`` (row loop_gain_ratio, pending); ``agc_mid`` (row thd_mid, pending);
        ``make thd-range``.
    * - F3

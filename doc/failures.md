@@ -734,3 +734,57 @@ the corners and 1.96 to 2.60 at the crossings on the extracted core (2.79 to 4.0
 3.53 free), still missed. The limit is unchanged. The AGC's own
 resonance with DC light is not judged by this bench; rows agc_settle, agc_overshoot and
 cid_overload judge the AGC loop.
+
+## A feedback shunt linear with the mean across it: third round, with VCTL held
+The third round of hand runs used the `loop` bench with VCTL held for its AC runs (as the bench
+now does), `agc` at ss_hot, ss_cold and ff_cold, and `onset` at ss_hot, all on the schematic with
+candidate cells outside the repository. None was kept. With VCTL held, every segmented cut of the
+second round reads 1.00 to 1.01 times idle at the four corners, so the load shunt no longer has
+to cancel the AGC loop's gain, and the load shunt's gate could be taken from the string itself.
+What the round showed:
+- A load shunt gated by the first segment's gate, through the same native follower, follows the
+  segments over corners. The dip of the closed loop at ff_cold went (least bandwidth 480 MHz or
+  more with VCTL held), and the loop gain stayed at 1.00 at ss_hot, tt and ff_cold.
+- With VCTL held, the closed-loop response of the second round's nearest cut rises 0.8 to 1.2 dB
+  near 100 MHz in the middle of the range. With VCTL free the AGC's own rise near 3 MHz lifted
+  the 10 MHz reference and hid it. The segments' gate-source capacitance on the string's 50 kOhm
+  is the cause: a native follower on every gate (six units of the offset current each) took the
+  rise under 0.5 dB at every corner.
+- That load shunt carries its follower's overdrive squared, so at 2 mA pp and ff_cold it sourced
+  0.9 to 1.8 mA into TIA_OUT and took the input device to 3.6 to 6.8 mA; THD there was 5.3 to
+  11.7%. At 8 um instead of 16 um THD fell to 2 to 3%, but the least margin fell to 44.9 degrees
+  and the loop gain rose to 1.30 times idle at ss_cold, because the load shunt is what holds A0
+  down as the feedback factor rises. A 300 Ohm source resistor on it did the same.
+- The unresistored top segment saturated at the peaks of 2 mA pp (Vds 0.26 V against 0.18 V
+  of Vdsat at ff_cold). A 300 to 400 Ohm series resistor on it, and smaller top segments (8 and
+  12 um) that the AGC must drive to a higher overdrive, brought THD at 2 mA pp to 4.0 to 4.2% at
+  ss_cold and ff_cold.
+- A top device gated from VCTL less a fixed drop of 0.3 to 0.6 V, as the issue allows, regulated
+  2 mA pp with 3.5 to 5% THD at all three corners, but it conducts saturated in the middle of the
+  range and raised the loop gain to 1.6 to 7.2 times idle.
+- Doubling the integrator's MIM (16 pF) with R_t 12 to 28 kOhm took the overshoot at 2 mA pp from
+  12 to 14% down to 0 to 8%, with settling at 0.6 to 1.3 us.
+
+The nearest cut of the round has seven native segments (2, 3, 4, 8, 8, 8 and 16 um on 5, 3.3,
+2.2, 1.5, 1, 0.68 and 0.4 kOhm), string steps of 4 kOhm with 20 kOhm before the last, R_t 12 kOhm,
+the 16 um load shunt on the first segment's buffered gate, and the integrator's MIM doubled. On the
+schematic, with VCTL held: loop gain 1.00 times idle at ss_hot, tt and ff_cold and 1.08 at ss_cold
+(220 to 500 uA of DC light), least margin 55.5 to 63.6 degrees, response at most 0.02 dB over its
+10 MHz value, closed loop at least 524 MHz. At 2 mA pp: THD 6.08, 3.86 and 4.48%, overshoot 0.01,
+4.9 and 9.1%, VCTL headroom 569, 611 and 886 mV (ss_hot, ss_cold, ff_cold). It is not kept
+because:
+- THD at 2 mA pp at ss_hot is 6.1% against the specification's 5%. Every cut of the round that
+  met 5% at the cold corners read 6.1 to 6.6% there, or did not regulate 2 mA pp at ss_hot.
+- At 3 mA of DC light at ss_hot the load shunt leaves a TIA loop gain under unity at every
+  frequency (0.82 at most), which the margin script refuses as a state with no crossing.
+- The onset margin at ss_hot is -3.6 to +3.5 uA over 30 samples (22 under zero). Each further
+  0.2 to 0.3 units of offset current moved it by under 1 uA, and the deeper offset raises VCTL at
+  2 mA pp. With R_t at 16 kOhm the integrator's standing error at ss_hot, with VCTL near its top,
+  passed the 5 mV that the settling script accepts.
+- Row loop_gain_ratio is still over 1 at ss_cold.
+
+The core with an earlier cut of this round (the same topology, 12 and 16 um top segments) was drawn
+in `layout/core.py` outside the repository as a check of the drawing: DRC and LVS clean, 224 by
+112 um against 137 by 100 um today, and core_bw 514 MHz at ss_hot extracted against 658 MHz today,
+because IN's and TIA_OUT's trunks run the length of the segment row (about 27 fF more on each)
+and the segments' inner nodes add 20 to 24 fF a few kOhm from them.
