@@ -62,7 +62,7 @@ Figures from `signoff run signoff/preamp.toml -j 8`.
 | agc_thd | <= 5 | % | 1.148 | ff_cold | 0.7884 to 1.148 | extracted core | met |
 | test_read | -5 to 5 | % | 3.022 | ss_cold, 3sigma of 30 samples | -1.864 to 3.022 | extracted core | met |
 | test_agc_idle | <= 10 | mV | 0.5467 | ss_hot sample 7 | 0.05119 to 0.5467 | extracted core | met |
-| pm | >= 45 | deg | 46.95 | ss_hot | 46.95 to 53.88 | extracted core | met |
+| pm | >= 45 | deg | 46.94 | ss_hot | 46.94 to 53.88 | extracted core | met |
 | power | <= 15 | mW | 7.003 | tt | one value | extracted core | met |
 | func | >= 45 | mV | 68.03 | ss_cold | 68.03 to 92.58 | extracted core | met |
 | func_overload | >= 50 | % | 92.37 | tt | one value | extracted core | met |
@@ -74,7 +74,7 @@ Figures from `signoff run signoff/preamp.toml -j 8`.
 | logic_slack | >= 0 | ns | 0.2399 | tt | one value | routed layout, OpenROAD | met |
 | logic_route | <= 0 | count | 0 | tt | one value | routed layout, OpenROAD | met |
 | *rows of signoff/preamp.toml* | | | | | | | |
-| loop_gain_ratio | <= 1 | x idle | 4.086 | ff_cold | 2.788 to 4.086 | extracted core | open |
+| loop_gain_ratio | <= 1 | x idle | 2.556 | ff_cold | 2.085 to 2.556 | extracted core | open |
 | pm_mismatch | >= 45 | deg | 46.33 | ss_hot sample 13 | 46.33 to 47.81 | extracted core | met |
 | thd_mid | <= 5 | % | 48.65 | ss_cold amp=300u | 44.04 to 48.65 | extracted core | open |
 | input_headroom | >= 50 | mV | 71.3 | ss_hot | 71.3 to 185.6 | extracted core | met |
@@ -126,7 +126,7 @@ limiting amplifier's eye still opens at least 276 mV and 0.88 UI. The THD at 2 m
 worst over the corners and 1.8% at the crossing ff, 85 C, 1.71 V with passives low. 72 identical
 digits at 2 mA pp leave 74 to 88% of the slicing margin against the 90% aimed for (row
 cid_overload), because VCTL moves over the run. The least phase margin over 27 AGC states from
-idle to 3 mA, with the wire estimates in, is 46.95 degrees at ss_hot, and at least 46.33 degrees
+idle to 3 mA, with the wire estimates in, is 46.94 degrees at ss_hot, and at least 46.33 degrees
 in every one of 30 mismatch samples there (row pm_mismatch).
 
 The same rows at four crossings of supply, temperature and passives (ss, -40 C and ss, 85 C at

@@ -64,7 +64,7 @@ Figures from `signoff run signoff/preamp.toml -j 8`. Typical is the mean at tt; 
 | THD at the buffer output once the AGC has settled on 2 mA pp at 100 MHz | 0.7884 | 0.928 | 1.148 | % | extracted core |
 | transimpedance read through test mode (100 uA forced, 10:1 assumed) against the AC mid-band value (10 MHz) of the same run, untrimmed; mean and 3 sigma | -1.864 | 0.4332 | 3.022 | % | extracted core |
 | AGC control voltage shift while test mode injects: the AGC stays idle | 0.05119 | 0.3963 | 0.5467 | mV | extracted core |
-| TIA loop phase margin, least over the whole AGC control range | 46.95 | 49.06 | 53.88 | deg | extracted core |
+| TIA loop phase margin, least over the whole AGC control range | 46.94 | 49.06 | 53.88 | deg | extracted core |
 | supply power from a transient, test mode off | 7.003 | 7.003 | 7.003 | mW | extracted core |
 | whole channel from supply ramp, 622 Mbit/s PRBS7 at 20 uA pp: vertical eye opening at the buffer output | 68.03 | 82.76 | 92.58 | mV | extracted core |
 | whole channel, 622 Mbit/s PRBS7 at 2 mA pp after AGC acquisition: eye opening over output swing | 92.37 | 92.37 | 92.37 | % | extracted core |
@@ -75,7 +75,7 @@ Figures from `signoff run signoff/preamp.toml -j 8`. Typical is the mean at tt; 
 | outputs unknown after reset | 0 | 0 | 0 | count | RTL and gate netlist, Icarus |
 | worst setup and hold slack at slow and fast corners | 0.2399 | 0.2399 | 0.2399 | ns | routed layout, OpenROAD |
 | routing and DRC violations after the stock flow | 0 | 0 | 0 | count | routed layout, OpenROAD |
-| largest low-frequency (1 MHz) TIA loop gain over 27 DC-light states from idle to 3 mA, over its idle value: the stage's gain falls as the effective feedback resistance falls | 2.788 | 3.182 | 4.086 | x idle | extracted core |
+| largest low-frequency (1 MHz) TIA loop gain over 27 DC-light states from idle to 3 mA, over its idle value, with VCTL held at each state's settled value so that the AGC loop is not read: the stage's gain falls as the effective feedback resistance falls | 2.085 | 2.228 | 2.556 | x idle | extracted core |
 | least TIA loop phase margin over seven DC-light states from 100 to 330 uA, where the margin over the AGC range is least, in every one of 30 mismatch samples | 46.33 |  | 47.81 | deg | extracted core |
 | THD at OUT once the AGC has settled on a 100 MHz sine of 300 uA pp with its mean, from idle | 44.04 |  | 48.65 | % | extracted core |
 | input device's Vds less its Vdsat at every DC-light state from idle to 1 mA, the mean of the 2 mA pp overload | 71.3 | 136.4 | 185.6 | mV | extracted core |
@@ -335,7 +335,7 @@ Guard bands:
   limiting amplifier's eye stays open (at least 276 mV and 0.88 UI). At 2 mA pp the THD is 1.1% at
   worst over the corners and 1.8% at the crossing ff, 85 C, 1.71 V with passives low. At that
   crossing and 100 uA pp the integrator keeps a standing error of 7.7 mV.
-- The least phase margin of the TIA loop over 27 AGC states from idle to 3 mA is 46.95 degrees,
+- The least phase margin of the TIA loop over 27 AGC states from idle to 3 mA is 46.94 degrees,
   at ss_hot, and at least 46.33 degrees over 30 mismatch samples there (row `pm_mismatch`), against
   the 50 degrees aimed for. The TIA's loop gain at 1 MHz, with VCTL held, rises to 2.1 to 2.6 times
   its idle value in the middle of the AGC range (row `loop_gain_ratio`, open), because the feedback shunt's gate is tied

@@ -1,6 +1,6 @@
 # Record of `make crossings`
 
-Exit status 0 after 219 s. Lines below are the run's own verdicts. The sign-off says
+Exit status 0 after 229 s. Lines below are the run's own verdicts. The sign-off says
 "on the schematic" whenever a block is simulated from its schematic, and each run's last line
 names those blocks ("Schematic of ..."); a block not named there, such as the drawn core, was
 simulated from its extraction.
@@ -23,8 +23,8 @@ PASS  lock         1 of 1 items passed, 0 s
         pass agc_onset_margin: 12.18318 uA (at least 0) at ff_hot_low; 4 values from 12.183 to 73.73
         pass agc_powerup: 3.38068 mV (at most 20) at ff_cold_rhigh sample 6; 120 values from 0.09958 to 3.3807
         pass agc_idle: 77.66386 mV (at most 100) at ss_cold_rlow sample 22; 120 values from 8.5105 to 77.664
-        pass pm: 48.4225 deg (at least 45) at ss_cold_rlow; 4 values from 48.422 to 58.175
-        fail loop_gain_ratio: 3.52787 x idle (at most 1) at ff_hot_low; 4 values from 3.2855 to 3.5279, 4 outside [open: unmet, 3.29 to 3.53 x idle at the crossings, for the same cause as preamp:spec:loop_gain_ratio]
+        pass pm: 48.4258 deg (at least 45) at ss_cold_rlow; 4 values from 48.426 to 58.153
+        fail loop_gain_ratio: 2.60125 x idle (at most 1) at ss_cold_rlow; 4 values from 1.9563 to 2.6012, 4 outside [open: unmet, 1.96 to 2.60 x idle at the crossings with VCTL held (3.29 to 3.53 free), for the same cause as preamp:spec:loop_gain_ratio]
         pass input_headroom: 52.84506 mV (at least 50) at ff_hot_low; 96 values from 52.845 to 182.21
         pass li_eye: 76.9053 mV (at least 40) at ss_hot_rlow; 4 values from 76.905 to 209.63
         pass startup: 1.480274 us (at most 5) at ss_cold_rlow; 4 values from 0.098145 to 1.4803
@@ -53,8 +53,8 @@ SIGNOFF OPEN crossings (not signed off): 1 passed; open: spec; not applicable: l
 | DC photocurrent at which the full-gain TIA's gain to OUT has fallen by 10%, less the AGC onset | at least 0 | 12.183 | uA | ff_hot_low | 12.183 | 73.73 | met on the schematic |
 | 1 us supply ramp, no light: VCTL before the eye window above its idle level | at most 20 | 3.3807 | mV | ff_cold_rhigh sample 6 | 0.09958 | 3.3807 | met on the schematic |
 | no light, AGC free, 8 us after a 1 us supply ramp: VCTL at rest near its floor, which holds the native shunts off (their sources sit at 0.7 to 0.9 V) | at most 100 | 77.664 | mV | ss_cold_rlow sample 22 | 8.5105 | 77.664 | met on the schematic |
-| TIA loop phase margin, least over the whole AGC control range | at least 45 | 48.422 | deg | ss_cold_rlow | 48.422 | 58.175 | met on the schematic |
-| largest low-frequency (1 MHz) TIA loop gain over 27 DC-light states from idle to 3 mA, over its idle value: the stage's gain falls as the effective feedback resistance falls | at most 1 | 3.5279 | x idle | ff_hot_low | 3.2855 | 3.5279 | missed on the schematic |
+| TIA loop phase margin, least over the whole AGC control range | at least 45 | 48.426 | deg | ss_cold_rlow | 48.426 | 58.153 | met on the schematic |
+| largest low-frequency (1 MHz) TIA loop gain over 27 DC-light states from idle to 3 mA, over its idle value, with VCTL held at each state's settled value so that the AGC loop is not read: the stage's gain falls as the effective feedback resistance falls | at most 1 | 2.6012 | x idle | ss_cold_rlow | 1.9563 | 2.6012 | missed on the schematic |
 | input device's Vds less its Vdsat at every DC-light state from idle to 1 mA, the mean of the 2 mA pp overload | at least 50 | 52.845 | mV | ff_hot_low | 52.845 | 182.21 | met on the schematic |
 | PRBS7 at 20 uA pp from the mean photocurrent: eye at the limiting amplifier's differential output, opening about zero | at least 40 | 76.905 | mV | ss_hot_rlow | 76.905 | 209.63 | met on the schematic |
 | bias start-up from supply ramps of 1 us and 100 us: worst time from the end of the ramp to the bias current within 2% of final | at most 5 | 1.4803 | us | ss_cold_rlow | 0.098145 | 1.4803 | met on the schematic |
@@ -471,14 +471,14 @@ agc_idle,ss_hot_rlow sample 27,48.50858,mV,schematic
 agc_idle,ss_hot_rlow sample 28,49.95568,mV,schematic
 agc_idle,ss_hot_rlow sample 29,50.08008,mV,schematic
 agc_idle,ss_hot_rlow sample 30,47.99756,mV,schematic
-pm,ss_cold_rlow,48.4225,deg,schematic
-pm,ff_hot_low,58.175,deg,schematic
-pm,ff_cold_rhigh,53.8201,deg,schematic
-pm,ss_hot_rlow,50.0039,deg,schematic
-loop_gain_ratio,ss_cold_rlow,3.44212,x idle,schematic
-loop_gain_ratio,ff_hot_low,3.52787,x idle,schematic
-loop_gain_ratio,ff_cold_rhigh,3.28551,x idle,schematic
-loop_gain_ratio,ss_hot_rlow,3.50253,x idle,schematic
+pm,ss_cold_rlow,48.4258,deg,schematic
+pm,ff_hot_low,58.1527,deg,schematic
+pm,ff_cold_rhigh,53.8271,deg,schematic
+pm,ss_hot_rlow,49.9863,deg,schematic
+loop_gain_ratio,ss_cold_rlow,2.60125,x idle,schematic
+loop_gain_ratio,ff_hot_low,1.95628,x idle,schematic
+loop_gain_ratio,ff_cold_rhigh,2.42916,x idle,schematic
+loop_gain_ratio,ss_hot_rlow,2.08218,x idle,schematic
 input_headroom,ss_cold_rlow,172.6288021,mV,schematic
 input_headroom,ss_cold_rlow,168.52897141,mV,schematic
 input_headroom,ss_cold_rlow,164.37601982,mV,schematic
