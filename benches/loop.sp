@@ -56,6 +56,21 @@ xsense sense_drain sense_gate 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 nf=1
 set wr_singlescale
 set wr_vecnames
 compose currents values 0 10u 20u 30u 35u 40u 45u 50u 55u 60u 70u 80u 90u 100u 120u 150u 180u 220u 270u 330u 400u 500u 700u 1m 1.5m 2m 3m
+
+* check that the tie reaches VCTL: a node of that name outside the channel would float and draw
+* no current, and the runs would then read VCTL free without saying so
+alter vctl_hold dc = 1
+alter rctl_hold = 1
+op
+let tie_current = abs(i(vctl_hold))
+alter rctl_hold = 1e12
+alter vctl_hold dc = 0
+if tie_current < 1n
+  echo "Error: the VCTL tie draws no current, so it does not reach the channel's VCTL"
+  quit
+end
+setplot const
+
 let state = 0
 while state < 27
   set idx = "$&state"
