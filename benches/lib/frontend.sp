@@ -12,7 +12,9 @@ Rs PHOTO ANODE 20
 * pw2nd_11v0 and pd2nw_11v0 devices at the size that Magic extracts from the layout (50 um2, 102 um):
 * about 40 fF each near 0.7 V. The kit's own diode cards stalled the transient at 85 C in some
 * mismatch samples, so they are not used here. The plate is the C-only extraction to substrate of
-* the kit's layout by scripts/pad_cap.sh: 59.2 fF on PAD and 181.5 fF on CORE.
+* the kit's layout by scripts/pad_cap.sh: 59.2 fF on PAD and 181.5 fF on CORE. Coupling is left
+* out, which drops the core-side wiring's coupling to the pad ring's VDDIO and VSSIO buses (AC
+* grounds on the chip), so this plate holds less capacitance than the pad has in a pad ring.
 .subckt pad_analog CORE PAD VDDIO VSSIO
 R0 PAD CORE sky130_fd_pr__res_generic_m5 w=253 l=0.1
 .model esd_junction d is=5e-16 n=1.05 cjo=55f vj=0.7 m=0.35 rs=5

@@ -252,9 +252,9 @@ too. `.ci/run` installs the Python packages in `requirements.txt`.
 
 Each IBIAS pin is a 20 uA current sunk by the bias block from a diode-connected PMOS in the block.
 The benches (`benches/`) include the photodiode model (0.6 pF, 20 Ohm), the kit's analog pad with
-its capacitance from Magic's extraction of the kit's layout (`scripts/pad_cap.sh`), the limiting
-amplifier's input stage, and in test mode the tester's forced current and voltmeter
-(`benches/lib/frontend.sp`).
+its capacitance to substrate from Magic's extraction of the kit's layout, without its coupling to
+the pad ring's buses (`scripts/pad_cap.sh`), the limiting amplifier's input stage, and in test mode
+the tester's forced current and voltmeter (`benches/lib/frontend.sp`).
 
 Design notes are in `doc/`: the design review (`doc/design_review.rst`), the failures met while
 designing (`doc/failures.md`), the model (`doc/model.md`), the sequencer and its flow

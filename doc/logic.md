@@ -70,8 +70,9 @@ value until the second synchroniser flop rises, at least one cycle later.
 
 AGC_HOLD and INJ_EN drive the gates of the AGC's hold switch and the injector's enable, a few fF
 each, through wiring to the analog block. TRDY goes to the tester through a pad whose core side
-carries 181.5 fF (`scripts/pad_cap.sh`). The analog block has no clock, so the 20 ns output budget
-only keeps the outputs well inside a TCK cycle.
+carries 181.5 fF to substrate (`scripts/pad_cap.sh`), without its coupling to the pad ring's buses.
+The analog block has no clock, so the 20 ns output budget only keeps the outputs well inside a TCK
+cycle.
 
 ## Results
 
