@@ -23,9 +23,8 @@ else
     trap 'rm -rf "$work"' EXIT
 fi
 
-# extract capacitance to substrate only, without coupling: this drops the core-side wiring's
-# coupling to the pad ring's VDDIO and VSSIO buses, so the figures are less than the pad's
-# capacitance in a pad ring
+# coupling is left out: this drops the core-side wiring's coupling to the pad ring's VDDIO and
+# VSSIO buses, so the figures are less than the pad's capacitance in a pad ring
 cat > "$work/pad_cap.tcl" <<TCL
 drc off
 path search +$layouts

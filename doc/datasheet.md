@@ -33,7 +33,7 @@ free and the injector is off. TCK and RST_N can therefore be tied off in the pro
 | Supply VDD | 1.71 to 1.89 V |
 | Temperature | -40 to 85 C |
 | Photodiode | 0.6 pF, 20 Ohm series, cathode on a supply |
-| Input pad | the kit's sky130_ef_io__analog_minesd_pad, modelled by its capacitance to substrate (59.2 fF on the pad side, 181.5 fF on the core side), without its coupling to the pad ring's supply buses |
+| Input pad | the kit's sky130_ef_io__analog_minesd_pad, modelled by its capacitance to substrate (59.2 fF on the pad side, 181.5 fF on the core side, from `scripts/pad_cap.sh`), without its coupling to the pad ring's supply buses |
 | Load on OUT | the limiting amplifier's NMOS input pair (10/0.15 um per side) and 30 fF of wire |
 | Load on OUTREF | the pair's second gate and 30 fF of wire, no DC current |
 | Logic levels | VSS to VDD, edges of a few ns |
