@@ -36,6 +36,15 @@ def grid(value):
     return 5 * round(value * 200)
 
 
+def on_grid(*values):
+    """Stop on a device origin off the 5 nm grid: Drawing.box rounds each edge by itself, so
+    from such an origin an implant edge and the diffusion edge that it encloses can round
+    apart and leave the enclosure 5 nm short."""
+    for value in values:
+        if abs(value * 200 - round(value * 200)) > 1e-6:
+            raise ValueError(f"core: device origin {value:.4f} um is off the 5 nm grid")
+
+
 class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -98,6 +107,7 @@ def alternate(fingers, dummies=0, first="b"):
 
 def mos(d, x0, y0, kind, width, length, fingers, columns=None, dummies=0):
     """Multi-finger MOS, gates vertical, buses on met1 below (b), above (t) and over the gate bar."""
+    on_grid(x0, y0)
     if columns is None:
         columns = alternate(fingers, dummies)
     total = fingers + 2 * dummies
@@ -198,6 +208,7 @@ RES_SLOTS = {1.41: (0.255, 0.965), 0.35: (0.08,)}
 
 def resistor(d, x0, y0, length, width=RES_WIDTH):
     """Vertical res_high_po strip; implants are drawn over the whole array."""
+    on_grid(x0, y0)
     top = y0 + 2 * RES_HEAD + length
     d.box("poly", x0, y0, x0 + width, top)
     d.box("polyres", x0, y0 + RES_HEAD, x0 + width, top - RES_HEAD)
@@ -237,6 +248,7 @@ def mim(d, x0, y0, width, length):
 
 def ring(d, x1, y1, x2, y2, kind, well=True, width=0.41):
     """Tap ring just outside a box, with li and met1 over it; returns the outer box."""
+    on_grid(x1, y1, x2, y2)
     implant = "psdm" if kind == "ptap" else "nsdm"
     sides = [
         (x1 - width, y1 - width, x2 + width, y1),
@@ -337,7 +349,7 @@ def main(path):
     FILTER_LENGTHS = (12.5,) * 8
     FILTER_PITCH = FILTER_W + 0.48
     ibias_y = (mref["top"][1] + mref["gate"][3]) / 2
-    filter_top = ibias_y + RES_HEAD / 2
+    filter_top = snap(ibias_y + RES_HEAD / 2)
     filter_y0 = filter_top - 2 * RES_HEAD - max(FILTER_LENGTHS)
     filter_right = min(nmos_ring[0], pmos_ring[0]) - 1.5 - 0.41 - 1.0
     filter_x0 = filter_right - (len(FILTER_LENGTHS) - 1) * FILTER_PITCH - FILTER_W

@@ -77,3 +77,37 @@ def test_the_mim_covers_no_device(tmp_path):
     overlap = plate & devices
     print(f"MIM {plate.bbox()}, overlap {overlap.area()} dbu2")
     assert overlap.is_empty()
+
+
+def test_implants_enclose_diffusion_and_tap(tmp_path):
+    print("checking that psdm and nsdm enclose the diffusion and tap under them by 0.125 um")
+    layout, top = drawn(tmp_path)
+
+    def region(layer, datatype):
+        return db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+
+    active = region(65, 20) + region(65, 44)
+    for name, implant in (("psdm", region(94, 20)), ("nsdm", region(93, 44))):
+        short = (active & implant).enclosed_check(implant, 125)
+        places = [str(pair.first.bbox().center().to_dtype(layout.dbu)) for pair in short.each()]
+        print(f"{name}: {short.count()} short of 0.125 um {places}")
+        assert short.is_empty(), places
+    assert (active - region(94, 20) - region(93, 44)).is_empty()
+
+
+def test_a_device_origin_off_the_grid_stops_the_script():
+    print("drawing a tap ring from an origin 2.5 nm off the grid")
+    sys.path.insert(0, str(ROOT / "layout"))
+    try:
+        import core
+    finally:
+        sys.path.remove(str(ROOT / "layout"))
+    drawing = core.Drawing("ring")
+    try:
+        core.ring(drawing, 0.0, 0.0, 5.0, 16.1525, "ptap")
+    except ValueError as error:
+        print(error)
+        assert "off the 5 nm grid" in str(error)
+    else:
+        raise AssertionError("an off-grid origin was drawn")
+    core.ring(drawing, 0.0, 0.0, 5.0, 16.15, "ptap")

@@ -124,14 +124,19 @@ The core has its own configuration, `signoff/tia_core.toml`, of kind analog, and
 It checks DRC in the kit's KLayout deck and in Magic's full rules, matches the layout against the
 schematic with Magic and netgen, extracts the core's capacitance, and runs the `core_ac` bench at
 tt, ss_hot and ff_cold. The bench closes the loop at GATE, holds VCTL low and the injector off, and
-feeds the core from the project's bias cell with the buffer and the limiting amplifier's input
-stage as its load. The bias and the buffer are schematic fixtures there, so the rows judge the
-extracted core alone. The planted layout fault (`tests/faults/rf_link_wrong_end.patch`) joins the
-wrong heads of two feedback segments, and LVS refuses it. The channel's own R_F fault
-(`tests/faults/rf_segment_length.patch`) slips the segment's length in the schematic and in the
-layout script together, and its build remakes the GDS. On a copy with that patch applied, `make
-layout` and the core's sign-off found DRC clean and LVS matched, with core_bw at 197 MHz at ss_hot
-against 300.
+feeds the core from the project's bias cell with the buffer and the limiting amplifier's input stage
+as its load. The bias and the buffer are schematic fixtures there, so the rows judge the extracted
+core alone. Neither deck has a rule for the enclosure of diffusion and tap by psdm and nsdm,
+0.125 um (psd.5a and nsd.5a in the kit's rules): the KLayout deck holds none, and Magic makes the
+implants from its own diffusion types. `tests/test_layout.py` checks that enclosure on the drawn
+core. The layout script starts every transistor, resistor and tap ring on the 5 nm grid and stops on
+an origin off it, because it rounds each edge to the grid by itself, and from an origin off the grid
+an implant edge and the edge that it encloses could round apart. The planted layout fault
+(`tests/faults/rf_link_wrong_end.patch`) joins the wrong heads of two feedback segments, and LVS
+refuses it. The channel's own R_F fault (`tests/faults/rf_segment_length.patch`) slips the segment's
+length in the schematic and in the layout script together, and its build remakes the GDS. On a copy
+with that patch applied, `make layout` and the core's sign-off found DRC clean and LVS matched, with
+core_bw at 197 MHz at ss_hot against 300.
 
 The last run of the two commands above, in CI, ended SIGNOFF PASS:
 
