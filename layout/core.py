@@ -41,7 +41,7 @@ def on_grid(*values):
     from such an origin an implant edge and the diffusion edge that it encloses can round
     apart and leave the enclosure 5 nm short."""
     for value in values:
-        if abs(value * 200 - round(value * 200)) > 1e-6:
+        if abs(snap(value) - value) > 1e-9:
             raise ValueError(f"core: device origin {value:.4f} um is off the 5 nm grid")
 
 

@@ -1,10 +1,12 @@
 """Tests of the core's layout script"""
 
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PORTS = {"IN", "GATE", "TIA_OUT", "ITEST", "INJ_EN", "VCAS", "VCTL", "IBG", "IBI", "VDD", "VSS"}
@@ -96,18 +98,11 @@ def test_implants_enclose_diffusion_and_tap(tmp_path):
 
 
 def test_a_device_origin_off_the_grid_stops_the_script():
-    print("drawing a tap ring from an origin 2.5 nm off the grid")
-    sys.path.insert(0, str(ROOT / "layout"))
-    try:
-        import core
-    finally:
-        sys.path.remove(str(ROOT / "layout"))
+    print("drawing a tap ring from an origin 2.5 nm off the grid, then from one on it")
+    spec = importlib.util.spec_from_file_location("core", ROOT / "layout" / "core.py")
+    core = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(core)
     drawing = core.Drawing("ring")
-    try:
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
         core.ring(drawing, 0.0, 0.0, 5.0, 16.1525, "ptap")
-    except ValueError as error:
-        print(error)
-        assert "off the 5 nm grid" in str(error)
-    else:
-        raise AssertionError("an off-grid origin was drawn")
     core.ring(drawing, 0.0, 0.0, 5.0, 16.15, "ptap")
